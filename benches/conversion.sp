@@ -1,0 +1,21 @@
+empico conversion gain at 1 uA with the searched trim code
+.include benches/photodiode.spice
+.include ip/empico.spice
+.include benches/whole_circuit.spice
+.include benches/search.ctl
+
+* the gain is read again with the calibration clock running
+.control
+alterparam clock_period = 20n
+alterparam code = $&code_found
+alterparam iph = 1u
+reset
+tran 10n 16u 0 2n
+meas tran gain_first when v(fout)=0.9 rise=1 td=4u
+meas tran gain_last when v(fout)=0.9 rise=9 td=4u
+meas tran gain_current avg i(v.xpd.vprobe) from=$&gain_first to=$&gain_last
+let gain = 8 / (gain_last - gain_first) / gain_current * 1e-12
+echo "gain_mhz_per_ua = $&gain"
+echo "trim_code = $&code_found"
+.endc
+.end

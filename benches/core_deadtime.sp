@@ -1,0 +1,118 @@
+empico_core dead time from the period at 1 uA and 10 uA
+.param iset=1u code=32 ramp=1u
+.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
+
+* supply ramp through a source resistance
+vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
+rsupply vdd_source vdd 1
+
+* bench current mirror feeding iin through a zero-volt probe
+iref bias 0 pwl(0 0 {ramp} {iset})
+xdiode bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout mirror bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vprobe mirror iin 0
+cwire_iin iin 0 10f
+
+* kick held until the supply is up, then released with a finite edge
+vkick kick_source 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {2*ramp+2n} 0)
+rkick kick_source kick 10k
+
+* trim pins from inverters, levels inverted ahead of them
+vcode0 code0 0 pwl(0 0 {ramp} {(1-bit0)*vdd})
+vcode1 code1 0 pwl(0 0 {ramp} {(1-bit1)*vdd})
+vcode2 code2 0 pwl(0 0 {ramp} {(1-bit2)*vdd})
+vcode3 code3 0 pwl(0 0 {ramp} {(1-bit3)*vdd})
+vcode4 code4 0 pwl(0 0 {ramp} {(1-bit4)*vdd})
+vcode5 code5 0 pwl(0 0 {ramp} {(1-bit5)*vdd})
+xdrive0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
+xdrive1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
+xdrive2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
+xdrive3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
+xdrive4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
+xdrive5 code5 0 0 vdd vdd trim5 sky130_fd_sc_hd__inv_1
+
+xcore vdd 0 iin kick trim0 trim1 trim2 trim3 trim4 trim5 q qb empico_core
+* output buffer input and wire on q
+xloadn qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xloadp qload q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwire_q q 0 2f
+
+.control
+let cycles = 10
+
+* code search at 1 uA from the centre code: keep each bit while the gain stays at or above 1 MHz/uA
+let code_found = 0
+let bit = 32
+while bit >= 1
+  let trial = code_found + bit
+  set trial_text = "$&trial"
+  alterparam code = $trial_text
+  alterparam iset = 1u
+  reset
+  save q vdd vprobe#branch
+  tran 1n 11.5u
+  let qn = v(q)/v(vdd)
+  meas tran search_first when qn=0.5 rise=2 td=2.1u
+  meas tran search_last when qn=0.5 rise=5 td=2.1u
+  meas tran search_current avg i(vprobe) from=search_first to=search_last
+  let search_gain = 3e-12/((search_last - search_first)*search_current)
+  echo "search: code $&trial gain $&search_gain MHz/uA"
+  if trial = 32
+    set centre_gain_text = "$&search_gain"
+  end
+  if search_gain >= 1
+    let code_found = trial
+  end
+  let bit = floor(bit/2)
+end
+set code_text = "$&code_found"
+
+* 10 uA, then 1 uA, each from the supply ramp at the code found
+alterparam code = $code_text
+alterparam iset = 10u
+reset
+save q vdd vprobe#branch
+tran 0.2n 4.5u
+let qn = v(q)/v(vdd)
+meas tran high_first when qn=0.5 rise=5 td=2.1u
+meas tran high_last when qn=0.5 rise=15 td=2.1u
+meas tran high_current avg i(vprobe) from=high_first to=high_last
+let high_period = (high_last - high_first)/cycles
+set high_period_text = "$&high_period"
+set high_current_text = "$&high_current"
+
+alterparam code = $code_text
+alterparam iset = 1u
+reset
+save q vdd vprobe#branch
+tran 1n 15u
+let qn = v(q)/v(vdd)
+meas tran low_first when qn=0.5 rise=2 td=2.1u
+meas tran low_last when qn=0.5 rise=12 td=2.1u
+meas tran low_current avg i(vprobe) from=low_first to=low_last
+let low_period = (low_last - low_first)/cycles
+
+* T(I) = 2*C*Vt/I + 2*t_res, from the two points
+let high_period = $high_period_text
+let high_current = $high_current_text
+let residual_signed = (high_period*high_current - low_period*low_current)/(2*(high_current - low_current))
+let residual_signed_ns = residual_signed*1e9
+let residual_ns = abs(residual_signed_ns)
+let code = $code_text
+let gain_code32_mhz_per_ua = $centre_gain_text
+let low_gain_mhz_per_ua = 1e-12/(low_period*low_current)
+let high_gain_mhz_per_ua = 1e-12/(high_period*high_current)
+let low_current_ua = low_current*1e6
+let high_current_ua = high_current*1e6
+echo "code = $&code"
+echo "gain_code32_mhz_per_ua = $&gain_code32_mhz_per_ua"
+echo "low_current_ua = $&low_current_ua"
+echo "high_current_ua = $&high_current_ua"
+echo "low_gain_mhz_per_ua = $&low_gain_mhz_per_ua"
+echo "high_gain_mhz_per_ua = $&high_gain_mhz_per_ua"
+echo "residual_signed_ns = $&residual_signed_ns"
+echo "residual_ns = $&residual_ns"
+.endc
+.end

@@ -1,0 +1,22 @@
+empico start-up on a 10 us supply ramp at 1 uA
+.include benches/photodiode.spice
+.include ip/empico.spice
+.include benches/whole_circuit.spice
+
+.control
+alterparam clock_period = 1
+save fout vdd_source xdut.q
+alterparam ramp = 10u
+alterparam iph = 1u
+reset
+tran 10n 30u 0 2n
+meas tran supply_end find v(vdd_source) at=30u
+let instant = 10u * 1.71 / supply_end
+meas tran state_q find v(xdut.q) at=$&instant
+echo "$&supply_end $&instant" > startup_instant.txt
+wrdata startup_wave.txt v(fout)
+let instant_us = instant * 1e6
+echo "supply_instant_us = $&instant_us"
+echo "state_q_v = $&state_q"
+.endc
+.end

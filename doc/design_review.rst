@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the
+specification and the plan alone. A second reading of the plan raised two further cases
+(S1 and S2). Each finding below holds for the plan as it stood, and the fix is in the design.
+The last column names the bench, row or test of this project that exercises the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_cold a dead time of 1.5 ns compresses f/I by 3% at 10 uA, which leaves 2.4 to 2.6%
+       linearity error at 0.1 uA against a least-squares line through the origin. The
+       linearity figure was not defined.
+     - high
+     - A res_high_po Rz in series with each ramp bank cancels the dead time (residual within
+       0.3 ns). The figure is the largest relative error against a least-squares line through
+       the origin at 0.1, 0.2, 0.5, 1, 2, 3, 5 and 10 uA. The mirror ratio change is budgeted
+       at 0.3%.
+     - linearity row at every corner; core_deadtime bench; unit tests of the fit
+       (f = I/(1 + aI), a = 0.003 per uA, gives 2.463% by this definition, where the review's
+       hand figure was 2.51%), in both orders and with garbled input
+   * - R2
+     - A NOR pull-up of pfet_01v8 trips near its own threshold, so Vt moves 11 to 20% over
+       supply and temperature.
+     - high
+     - The NOR pull-up is pfet_01v8_lvt. The trip point was measured over three supplies,
+       three temperatures and the corners before C0 was sized.
+     - trip_point bench; drift row
+   * - R3
+     - A reset driven from the ramp's own NOR output sinks the input current before the latch
+       flips, so at 0.1 uA the ramp parks below Vt.
+     - high
+     - Each reset is driven from the far output, gated by the near output low, so it acts only
+       on a settled flip. A slow long-channel NOR of q and qb resets both ramps from the dead
+       state, and the kick decides the first ramp.
+     - core_handoff bench (hand-off count at 0.1 uA, start from both ramps at vdd);
+       reset_at_flip and dead_state_recovery rows
+   * - R4
+     - An RC high-pass kick reaches only RC dV/dt on a 10 us ramp, and an RC long enough to act
+       releases past the start-up limit at ff, 85 C, passives high.
+     - high
+     - The kick powers up as a skewed latch that asserts kick at any ramp rate, and a
+       res_high_po and MIM timer releases it once the supply has settled.
+     - startup and startup_mismatch rows; kick_ramps bench (ramps of 1 us to 1 ms and the kick's
+       passive crossings)
+   * - R5
+     - At ff, 85 C, 1.71 V, passives low the unit MIM shrinks far more than the main plate, so
+       code 63 cannot pull the gain below the target.
+     - high
+     - The arrays are repeated 1.5 um unit MIMs, so each bit scales with the kit's formula
+       at both cap corners like the unit itself. The typical corner is centred near code 24.
+     - trim_top and trim_bottom rows; trim_step row at tt
+   * - R6
+     - A search at 5 uA with the rows read at 1 uA adds the dead-time offset to the gain error.
+     - medium
+     - The reference current is 1 uA. The calibration logic counts 32 periods of 50 MHz clocks.
+     - conversion and calibration benches; calibration logic not built yet
+   * - R7
+     - The rounding window's code k+1 wraps to 0 when the search ends at 63.
+     - medium
+     - The code saturates at 63 and the rounding run is skipped there. The search in the
+       benches does the same.
+     - benches' search (search.ctl); logic bench cases not built yet
+   * - R8
+     - A 2 pF pw2nd photodiode junction leaks 0.6 to 2 nA at 85 C, which is charged to the
+       converter at 0.1 uA.
+     - medium
+     - A zero-volt probe inside the photodiode model measures the current that enters ipd, and
+       that current is the I of every figure. The dark current is printed.
+     - linearity bench (dark_current_na); mirror_ratio bench
+   * - R9
+     - At ss_cold the supply ramp ends exactly at 1.71 V, so a measure on the pin never crosses
+       it, and at tt the first edge can precede 1.71 V.
+     - medium
+     - The instant is taken from the source (10 us times 1.71/vdd), and the figure is the first
+       edge after it whose next two half periods are within 10% of steady state.
+     - startup rows; unit tests of the delay measure
+   * - R10
+     - Signed figures printed against lone limits fail where the value is negative.
+     - medium
+     - Magnitudes are printed for drift and linearity, top_pct and bottom_pct are written so
+       that a good design prints positive values, and signed values carry other names.
+     - drift, linearity and trim_range benches; unit tests of both signs
+   * - R11
+     - The steering pfet holds iout at 1.1 to 1.3 V, not 0.1 to 1.0 V, which leaves 0.4 V for
+       the cascoded output at 1.71 V.
+     - low
+     - The mirror ratio is qualified for iout from 0.8 to 1.3 V.
+     - mirror_ratio bench at ss_cold
+   * - R12
+     - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
+     - low
+     - Each search is at most eight transients. The 120-minute CI limit holds.
+     - CI log of the whole run's time
+   * - S1
+     - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the
+       mirror pfets changes the ratio across the range, which the 1 uA trim cannot remove.
+     - high
+     - The mirror pair is 8 repeated 20/3 devices a side (480 um2), in weak to moderate
+       inversion across the range. The kit's model gives 20 /V at 0.1 uA and 14 to 20 /V at
+       10 uA, a smaller spread than the case assumed.
+     - mirror_ratio bench with 8 fixed-seed samples; mirror_ratio and mirror_ratio_mismatch rows
+   * - S2
+     - The CI corners move Rz C and the dead time together. At ff, 85 C with passives high they
+       part, and the 0.1 uA core bench cannot see a 0.65 ns residual.
+     - high
+     - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
+       both crossings of passives against transistors.
+     - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst

@@ -1,0 +1,40 @@
+Simulation hazards of the whole-circuit benches
+===============================================
+
+These did not come from the circuit, but each gave a wrong figure before it was found.
+
+Maximum step
+  Without a maximum step the transient stepped over the latch's regeneration, and the gain
+  at 1 uA read 1.59 MHz/uA where the circuit gives 0.94. With a maximum step of 5 ns or more
+  at 0.1 to 0.2 uA, the latch sat in a false metastable state with q and qb both near
+  1.1 V and both ramps held. The implicit integration damps the regenerative mode when the
+  step is far longer than the latch's time constant. Every row bench now sets a maximum step of
+  2 ns at 1 uA or below, scaled down with the current above it, and 1 ns where a gain step
+  is read.
+
+Integration method
+  Trapezoidal integration stopped with "timestep too small" at 10 uA on the clock edges.
+  The whole-circuit fixture uses Gear integration.
+
+Calibration clock
+  The 50 MHz clock's edges are breakpoints and doubled the CPU time of every transient. The
+  clock is held high except in the final gain run of the conversion bench, which shows the
+  whole circuit with the synchroniser clocked.
+
+Vectors across runs
+  Vectors created after a transient belong to that transient's plot and vanish with the
+  next one. The search keeps its state in the constant plot.
+
+Temperature of a search
+  "option temp" set before "reset" is lost. The drift bench sets it after each reset.
+
+Photodiode sidewall in forward bias
+  While the supply ramps, the photocurrent forward biases the photodiode junction of the
+  unpowered mirror. The kit's sidewall term of the pw2nd junction (php 0.2 V) then stalled
+  the timestep with the cathode at -0.1 V, at ff_hot in the conversion bench and at ss_cold
+  and ff_hot in the high-current linearity points. The bench model puts the whole 2 pF into
+  the junction's area term, where the sidewall added only 6.5 fF.
+
+Stiff logic inputs
+  The trim code, clock and reset sources drive their standard cells through 1 kohm, as a real
+  driver would.

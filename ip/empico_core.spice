@@ -1,0 +1,209 @@
+.subckt empico_core vdd vss iin kick trim0 trim1 trim2 trim3 trim4 trim5 q qb
+
+* steering switches
+xsteer1 ramp1 q iin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsteer2 ramp2 qb iin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp resets
+xreset1 ramp1 reset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset2 ramp2 reset2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset drivers
+* each reset is the AND of its far output high and the near output low, so a reset acts only
+* on a settled flip; a reset on the far output alone undid slow flips in mismatch samples, and
+* one on an inverter of it held both ramps at the latch's metastable point at ss_cold
+xrbuf1n reset1b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbuf1p reset1b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdrv1pa reset1mid reset1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv1pb reset1 qb reset1mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv1na reset1 reset1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrv1nb reset1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbuf2n reset2b qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbuf2p reset2b qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdrv2pa reset2mid reset2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv2pb reset2 q reset2mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv2na reset2 reset2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrv2nb reset2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* kick hold on ramp 2
+xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp banks
+* rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
+xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=6.3
+xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=6.3
+xcmain1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
+xcmain2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
+
+* begin generated trim arrays (scripts/trim_array.py), do not edit by hand
+* ramp 1 trim array
+xtsw1_0 group1_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_0_0 bank1 group1_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw1_1 group1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtcap1_1_0 bank1 group1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_1_1 bank1 group1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw1_2 group1_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtcap1_2_0 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_2_1 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_2_2 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_2_3 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw1_3 group1_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xtcap1_3_0 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_1 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_2 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_3 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_4 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_5 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_6 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_3_7 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw1_4 group1_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xtcap1_4_0 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_1 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_2 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_3 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_4 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_5 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_6 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_7 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_8 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_9 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_10 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_11 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_12 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_13 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_14 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_4_15 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw1_5 group1_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+xtcap1_5_0 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_1 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_2 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_3 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_4 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_5 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_6 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_7 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_8 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_9 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_10 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_11 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_12 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_13 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_14 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_15 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_16 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_17 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_18 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_19 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_20 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_21 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_22 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_23 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_24 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_25 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_26 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_27 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_28 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_29 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_30 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_5_31 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* ramp 2 trim array
+xtsw2_0 group2_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_0_0 bank2 group2_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw2_1 group2_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtcap2_1_0 bank2 group2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_1_1 bank2 group2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw2_2 group2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtcap2_2_0 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_2_1 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_2_2 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_2_3 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw2_3 group2_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xtcap2_3_0 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_1 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_2 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_3 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_4 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_5 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_6 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_3_7 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw2_4 group2_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xtcap2_4_0 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_1 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_2 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_3 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_4 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_5 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_6 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_7 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_8 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_9 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_10 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_11 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_12 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_13 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_14 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_4_15 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtsw2_5 group2_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+xtcap2_5_0 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_1 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_2 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_3 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_4 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_5 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_6 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_7 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_8 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_9 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_10 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_11 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_12 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_13 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_14 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_15 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_16 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_17 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_18 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_19 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_20 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_21 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_22 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_23 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_24 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_25 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_26 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_27 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_28 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_29 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_30 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_5_31 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* end generated trim arrays
+
+* latch, ramp 1 side
+* lvt pull-up keeps overdrive on both sides of the trip point over supply and temperature
+xqbpq qbmid q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqbpr qb ramp1 qbmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqbnr qb ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqbnq qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch, ramp 2 side
+xqpq qmid qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqpr q ramp2 qmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqnr q ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dummy of the output buffer's input on qb
+xqbdn qbdummy qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbdp qbdummy qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* dead-state detector
+* the long pfet sits next to det, so its channel charge cannot dump onto det when the short
+* input pair opens, and det rises only when q and qb both stay low for tens of ns
+xdetp1 detupper q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetp2 detlower qb detupper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetlim det vss detlower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetn1 det q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetn2 det qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetcap det vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdetr1 ramp1 det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetr2 ramp2 det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends empico_core

@@ -1,0 +1,79 @@
+# empico
+
+empico is a current-to-frequency converter IP for the light channel of an ambient-light sensor
+on SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA,
+trimmed to within 2% at every process corner, from 1.71 to 1.89 V and -40 to 85 C.
+
+The input current charges two equal MIM ramp capacitors in turn. Each ramp ends when it
+crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that ramp and
+steers the current to the other one, so the core needs no comparator and no reference. A
+res_high_po resistor Rz in series with each ramp bank makes the latch see the ramp early by
+Rz·C, which cancels the latch's dead time. A 6-bit binary array of unit MIMs on each ramp
+node trims the capacitance, and the trim code is a pin. The design follows the twin-capacitor
+converter of D. Imbrea, "Linear Current-to-Frequency Converter with Wide Output Range"
+(section 2), with the threshold given real overdrive, the dead time cancelled and the gain
+trimmed.
+
+```
+            vdd                          trim0..trim5 (pins)
+             |                                |
+ photodiode  |   +---------------+   iramp   +------------------------------+
+ (bench) ipd +---| empico_mirror |---------->| empico_core                  |  q   +---------------+  fout
+             |   | cascoded 1:1  |           | ramp banks with Rz, trim     |----->| empico_buffer |-----> D of the
+             |   +---------------+           | arrays, steering and reset   |      +---------------+       synchroniser
+             |                               | switches, NOR2 latch,        |                              flip-flop
+             |   +---------------+   kick    | dead-state detector          |
+             +---| empico_kick   |---------->|                              |
+                 +---------------+           +------------------------------+
+```
+
+## Blocks
+
+| Block | File | Ports | Contents |
+|---|---|---|---|
+| empico | ip/empico.spice | vdd vss ipd trim0..trim5 fout | top level with estimated wire loads |
+| empico_mirror | ip/empico_mirror.spice | vdd vss iin iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica |
+| empico_core | ip/empico_core.spice | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering and reset switches, NOR2 latch, dead-state detector |
+| empico_kick | ip/empico_kick.spice | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current |
+| empico_buffer | ip/empico_buffer.spice | vdd vss in out | two inverters from q to the flip-flop's D pin |
+
+The trim arrays inside empico_core are typed out by scripts/trim_array.py, and `make build`
+fails when the netlist and the script disagree.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs ngspice (45 was used), the SKY130A PDK at `$PDK_ROOT`, Python 3 with pytest,
+and `signoff`, the sign-off tool that judges every figure against the specification's limits.
+The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
+| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
+| `make crossings` | block benches at the crossings of the specification's ranges, logged to build/crossings.log |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+Until the calibration logic (empico_cal) and the model exist, the calibration bench takes
+its trim code from a successive-approximation search on the transistors at 27 C and 1.8 V,
+and prints so. Every bench that needs a code runs the same search (benches/search.ctl) at
+1 uA: six bit trials from the MSB and one rounding run that keeps the nearer of codes k and
+k+1, with the code held at 63 at the top of the range.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block |
+| benches/ | ngspice decks, one a bench, the whole-circuit fixture and search, and the measurement scripts |
+| signoff/ | the specification's limits (copy of the lock), the configuration, and pending |
+| crossings/ | configuration of the corners outside CI |
+| scripts/ | generators of the netlists' regular parts |
+| tests/ | unit tests of the measurements, and planted faults in tests/faults/ |
+| doc/ | design review, crossings, and notes on design failures in doc/notes/ |
