@@ -35,7 +35,9 @@ test: build unit signoff pending
 blocks: build
 	@mkdir -p build; for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/empico.toml $$bench --corner $$corner --samples 0 | tee -a build/blocks.log; \
-	done; done
+	done; done; \
+	$(SIGNOFF) sim signoff/empico.toml trip_point --corner tt,ss_cold,ff_hot --samples 0 \
+	  --at vdd=1.71,1.8,1.89 --at temp=-40,27,85 | tee -a build/blocks.log
 
 crossings: build
 	@mkdir -p build; for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \

@@ -42,7 +42,7 @@ cwire_q q 0 2f
 
 .control
 save q qb vdd xcore.ramp1 xcore.ramp2
-tran 2n 25u
+tran 2n 40u
 let qbn = v(qb)/v(vdd)
 let qn = v(q)/v(vdd)
 meas tran flip1 when qbn=0.5 fall=2 td=2.1u

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working from the
 specification and the plan alone. A second reading of the plan raised two further cases
-(S1 and S2). Each finding below holds for the plan as it stood, and the fix is in the design.
+(S1 and S2). Each finding below held for the plan as it stood, and the fix is in the design.
 The last column names the bench, row or test of this project that exercises the case.
 
 .. list-table::
@@ -98,7 +98,8 @@ The last column names the bench, row or test of this project that exercises the 
    * - R12
      - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
      - low
-     - Each search is at most eight transients. The 120-minute CI limit holds.
+     - Each search is at most eight transients, run with the calibration clock held. The whole
+       sign-off run takes about 58 CPU minutes, 11 minutes on eight cores.
      - CI log of the whole run's time
    * - S1
      - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the
@@ -106,12 +107,15 @@ The last column names the bench, row or test of this project that exercises the 
      - high
      - The mirror pair is 8 repeated 20/3 devices a side (480 um2), in weak to moderate
        inversion across the range. The kit's model gives 20 /V at 0.1 uA and 14 to 20 /V at
-       10 uA, a smaller spread than the case assumed.
+       10 uA, a smaller spread than the case assumed. Over 8 fixed-seed samples at tt the
+       ratio changes by at most 0.126% (rms 0.082%, so about 0.25% at three sigma), against
+       0.3%.
      - mirror_ratio bench with 8 fixed-seed samples; mirror_ratio and mirror_ratio_mismatch rows
    * - S2
      - The CI corners move Rz C and the dead time together. At ff, 85 C with passives high they
        part, and the 0.1 uA core bench cannot see a 0.65 ns residual.
      - high
      - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
-       both crossings of passives against transistors.
+       both crossings of passives against transistors. The residual is 0.016, 0.050 and
+       0.005 ns at tt, ss_cold and ff_hot, and 0.220 and 0.264 ns at the two crossings.
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst

@@ -1,0 +1,149 @@
+Crossings
+=========
+
+The sign-off corners pair slow transistors with high passives at 1.71 V and -40 C, and fast
+transistors with low passives at 1.89 V and 85 C. The specification's ranges allow other
+combinations, so each block bench was also run once at the corners below, outside CI, with
+``make crossings`` (configuration crossings/empico_crossings.toml). The figures are from the
+schematic, run on 2026-12-24 with the core as committed at that date, one run a bench and
+corner with no mismatch.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - sf, fs
+     - sf, fs
+     - 1.8
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 85
+     - typical
+   * - ff_hot_low_supply
+     - ff
+     - 1.71
+     - 85
+     - low
+   * - ss_cold_high_supply
+     - ss
+     - 1.89
+     - -40
+     - high
+   * - ff_hot_passives_high
+     - ff
+     - 1.89
+     - 85
+     - high
+   * - ss_cold_passives_low
+     - ss
+     - 1.71
+     - -40
+     - low
+   * - ramp_1us, ramp_100us, ramp_1ms
+     - tt
+     - 1.8, reached by a ramp of 1 us, 100 us or 1 ms
+     - 27
+     - typical
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point Vt (V)
+     - Mirror ratio change (%)
+     - Residual dead time (ns)
+     - Code at 1 uA (core)
+     - Start-up after 1.71 V (us)
+     - Dead-state recovery
+   * - sf
+     - 0.746
+     - 0.019
+     - 0.029
+     - 37
+     - 0.42
+     - yes
+   * - fs
+     - 0.906
+     - 0.026
+     - 0.070
+     - 13
+     - 0.16
+     - yes
+   * - ss_hot
+     - 0.831
+     - 0.091
+     - 0.180
+     - 23
+     - 0.20
+     - yes
+   * - ff_hot_low_supply
+     - 0.761
+     - 0.064
+     - 0.027
+     - 58
+     - 0.64
+     - yes
+   * - ss_cold_high_supply
+     - 0.880
+     - 0.046
+     - 0.003
+     - 4
+     - 0.43
+     - yes
+   * - ff_hot_passives_high
+     - 0.811
+     - 0.026
+     - 0.220
+     - 12
+     - 0.44
+     - **no**
+   * - ss_cold_passives_low
+     - 0.830
+     - 0.074
+     - 0.264
+     - 44
+     - 0.63
+     - yes
+
+The residual dead time stays within 0.3 ns at both crossings of passives against
+transistors (0.220 ns at ff_hot_passives_high, 0.264 ns at ss_cold_passives_low), which are
+the cases where Rz·C and the latch delay move apart. The core's code at 1 uA runs from 4 to
+58, inside the 6-bit range. The mirror keeps its input at 0.52 V or more at 10 uA
+(ss_cold_passives_low) and its replica near 20%. The reset current of the charging ramp up to
+the flip stays below 5 pA everywhere.
+
+The kick holds ramp 2 and sets q high while the supply rises. With a 10 us ramp it releases
+1.2 to 3.2 us before the supply reaches 1.71 V. With the supply ramps at tt it releases
+0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.59 us after it), and 22 us
+and 226 us before the instant for 100 us and 1 ms ramps (first edges 0.86 us and 0.02 us
+after it).
+
+The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt, ss_cold
+and ff_hot (``make blocks``). At tt it moves from 0.804 to 0.853 V with supply and by less
+than 0.01 V with temperature, and over the three corners it spans 0.761 to 0.880 V.
+
+Open cases
+----------
+
+Dead-state recovery at ff_hot_passives_high
+  The core stays in a balanced state after the upset. doc/notes/dead_state_recovery.rst
+  gives the cause and the attempts, and signoff/pending lists it.
+
+Hand-off rate of the core bench at ff and 85 C
+  At ff_hot, ff_hot_low_supply and ff_hot_passives_high the core bench, fed by its own pfet
+  mirror, counts 25 to 29% more hand-offs at 0.1 uA than its gain at 1 uA predicts (18
+  against 14.7 at ff_hot_low_supply). The steering switches' drain currents add up to about
+  136 nA while 101 nA enters iin. The whole-circuit linearity bench at ff_hot shows no such
+  excess at 0.1 uA (error 0.09%), and there the steering currents add up to the input
+  current. The source of the extra current in the core bench was not found, and the case is
+  listed in signoff/pending.
