@@ -42,7 +42,9 @@ blocks: build
 crossings: build
 	@mkdir -p build; for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim crossings/empico_crossings.toml $$bench --corner $$corner --samples 0 | tee -a build/crossings.log; \
-	done; done; for corner in $(RAMPS); do \
+	done; done; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/empico_crossings.toml trim_range --corner $$corner --samples 0 | tee -a build/crossings.log; \
+	done; for corner in $(RAMPS); do \
 	  $(SIGNOFF) sim crossings/empico_crossings.toml kick_ramps --corner $$corner --samples 0 | tee -a build/crossings.log; \
 	done
 

@@ -57,7 +57,7 @@ let window_start = 2.5e-6
 alterparam iset = 1u
 reset
 save q qb vdd vprobe#branch xcore.det force @m.xcore.xreset1.msky130_fd_pr__nfet_01v8[id]
-tran 1n 10u
+tran 1n 12u
 let qn = v(q)/v(vdd)
 meas tran gain_first when qn=0.5 rise=2 td=2.1u
 meas tran gain_last when qn=0.5 rise=6 td=2.1u

@@ -63,69 +63,78 @@ Results
      - Mirror ratio change (%)
      - Residual dead time (ns)
      - Code at 1 uA (core)
+     - trim_top, trim_bottom (%)
      - Start-up after 1.71 V (us)
      - Dead-state recovery
    * - sf
      - 0.746
      - 0.019
-     - 0.029
-     - 37
-     - 0.42
+     - 0.030
+     - 35
+     - 38.4, 17.2
+     - 0.46
      - yes
    * - fs
      - 0.906
      - 0.026
-     - 0.070
-     - 13
-     - 0.16
+     - 0.062
+     - 12
+     - 12.7, 31.9
+     - 0.21
      - yes
    * - ss_hot
      - 0.831
      - 0.091
-     - 0.180
-     - 23
-     - 0.20
+     - 0.187
+     - 21
+     - 22.9, 25.8
+     - 0.26
      - yes
    * - ff_hot_low_supply
      - 0.761
      - 0.064
-     - 0.027
-     - 58
-     - 0.64
+     - 0.024
+     - 56
+     - 53.0, 3.7
+     - 0.71
      - yes
    * - ss_cold_high_supply
      - 0.880
      - 0.046
-     - 0.003
-     - 4
-     - 0.43
+     - 0.012
+     - 3
+     - 3.6, 40.5
+     - 0.46
      - yes
    * - ff_hot_passives_high
      - 0.811
      - 0.026
-     - 0.220
-     - 12
-     - 0.44
+     - 0.218
+     - 10
+     - 13.2, 35.3
+     - 0.49
      - **no**
    * - ss_cold_passives_low
      - 0.830
      - 0.074
      - 0.264
-     - 44
-     - 0.63
+     - 42
+     - 39.4, 11.7
+     - 0.67
      - yes
 
 The residual dead time stays within 0.3 ns at both crossings of passives against
-transistors (0.220 ns at ff_hot_passives_high, 0.264 ns at ss_cold_passives_low), which are
-the cases where Rz·C and the latch delay move apart. The core's code at 1 uA runs from 4 to
-58, inside the 6-bit range. The mirror keeps its input at 0.52 V or more at 10 uA
-(ss_cold_passives_low) and its replica near 20%. The reset current of the charging ramp up to
-the flip stays below 5 pA everywhere.
+transistors (0.218 ns at ff_hot_passives_high, 0.264 ns at ss_cold_passives_low), which are
+the cases where Rz·C and the latch delay move apart. The trim range keeps at least 3% to
+spare at every crossing. Its tightest ends are code 63 at ff_hot_low_supply (3.7%) and code 0
+at ss_cold_high_supply (3.6%), and the core's code at 1 uA runs from 3 to 56. The mirror keeps
+its input at 0.52 V or more at 10 uA (ss_cold_passives_low) and its replica near 20%. The
+reset current of the charging ramp up to the flip stays below 5 pA everywhere.
 
 The kick holds ramp 2 and sets q high while the supply rises. With a 10 us ramp it releases
 1.2 to 3.2 us before the supply reaches 1.71 V. With the supply ramps at tt it releases
-0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.59 us after it), and 22 us
-and 226 us before the instant for 100 us and 1 ms ramps (first edges 0.86 us and 0.02 us
+0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.60 us after it), and 22 us
+and 226 us before the instant for 100 us and 1 ms ramps (first edges 0.20 us and 0.15 us
 after it).
 
 The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt, ss_cold
@@ -141,8 +150,8 @@ Dead-state recovery at ff_hot_passives_high
 
 Hand-off rate of the core bench at ff and 85 C
   At ff_hot, ff_hot_low_supply and ff_hot_passives_high the core bench, fed by its own pfet
-  mirror, counts 25 to 29% more hand-offs at 0.1 uA than its gain at 1 uA predicts (18
-  against 14.7 at ff_hot_low_supply). The steering switches' drain currents add up to about
+  mirror, counts 24 to 29% more hand-offs at 0.1 uA than its gain at 1 uA predicts (18
+  against 14.5 at ff_hot_low_supply). The steering switches' drain currents add up to about
   136 nA while 101 nA enters iin. The whole-circuit linearity bench at ff_hot shows no such
   excess at 0.1 uA (error 0.09%), and there the steering currents add up to the input
   current. The source of the extra current in the core bench was not found, and the case is

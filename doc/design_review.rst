@@ -56,8 +56,9 @@ The last column names the bench, row or test of this project that exercises the 
        code 63 cannot pull the gain below the target.
      - high
      - The arrays are repeated 1.5 um unit MIMs, so each bit scales with the kit's formula
-       at both cap corners like the unit itself. The typical corner is centred near code 24.
-     - trim_top and trim_bottom rows; trim_step row at tt
+       at both cap corners like the unit itself. The typical corner is centred near code 25.
+     - trim_top and trim_bottom rows; trim_step row at tt; trim_range at every crossing
+       (doc/crossings.rst), where the ends keep 3.7% and 3.6% to spare
    * - R6
      - A search at 5 uA with the rows read at 1 uA adds the dead-time offset to the gain error.
      - medium

@@ -32,8 +32,10 @@ xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
 xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=6.3
 xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=6.3
-xcmain1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
-xcmain2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
+* main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
+* code 0 at ss, -40 C, 1.89 V, passives high and code 63 at ff, 85 C, 1.71 V, passives low
+xcmain1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=15.05 l=15.05
+xcmain2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=15.05 l=15.05
 
 * begin generated trim arrays (scripts/trim_array.py), do not edit by hand
 * ramp 1 trim array
