@@ -56,7 +56,7 @@ The last column names the bench, row or test of this project that exercises the 
        code 63 cannot pull the gain below the target.
      - high
      - The arrays are repeated 1.5 um unit MIMs, so each bit scales with the kit's formula
-       at both cap corners like the unit itself. The typical corner is centred near code 25.
+       at both cap corners like the unit itself. The typical corner is centred near code 23.
      - trim_top and trim_bottom rows; trim_step row at tt; trim_range at every crossing
        (doc/crossings.rst), where the ends keep 3.7% and 3.6% to spare
    * - R6
@@ -100,7 +100,7 @@ The last column names the bench, row or test of this project that exercises the 
      - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
      - low
      - Each search is at most eight transients, run with the calibration clock held. The whole
-       sign-off run takes about 58 CPU minutes, 11 minutes on eight cores.
+       sign-off run takes about 60 CPU minutes, 9 minutes on eight cores.
      - CI log of the whole run's time
    * - S1
      - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the
@@ -117,6 +117,6 @@ The last column names the bench, row or test of this project that exercises the 
        part, and the 0.1 uA core bench cannot see a 0.65 ns residual.
      - high
      - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
-       both crossings of passives against transistors. The residual is 0.016, 0.050 and
-       0.005 ns at tt, ss_cold and ff_hot, and 0.220 and 0.264 ns at the two crossings.
+       both crossings of passives against transistors. The residual is 0.025, 0.053 and
+       0.003 ns at tt, ss_cold and ff_hot, and 0.220 and 0.264 ns at the two crossings.
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst

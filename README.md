@@ -36,28 +36,28 @@ use 8 fixed-seed samples at tt. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 0.9959 | 1.0029 | 1.0015 |
-| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 0.9952 | 0.9990 | 0.9991 |
-| function_mismatch (MHz/uA, worst of 8) | 0.98 to 1.02 | 0.9959 | | |
-| linearity (%), 0.1 to 10 uA | at most 2 | 0.110 | 0.118 | 0.086 |
-| linearity_20ua (%, stretch) | at most 3 | 0.353 | 0.235 | 0.371 |
-| drift (%, worst of 6 supply and temperature points) | at most 10 | 3.48 | 3.08 | 4.29 |
-| trim_top (%) | at least 3 | 26.3 | 11.9 | 46.7 |
-| trim_bottom (%) | at least 3 | 24.6 | 36.2 | 8.4 |
-| trim_step (%) | at most 1.2 | 1.076 | | |
-| startup (us after 1.71 V) | at most 5 | 0.71 | 0.38 | 1.15 |
-| startup_mismatch (us, worst of 8) | at most 5 | 0.86 | | |
+| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 0.9975 | 0.9965 | 1.0015 |
+| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 0.9976 | 1.0028 | 0.9992 |
+| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9978 to 1.0032 | | |
+| linearity (%), 0.1 to 10 uA | at most 2 | 0.104 | 0.113 | 0.104 |
+| linearity_20ua (%, stretch) | at most 3 | 0.353 | 0.236 | 0.387 |
+| drift (%, worst of 6 supply and temperature points) | at most 10 | 3.52 | 3.04 | 4.29 |
+| trim_top (%) | at least 3 | 23.9 | 9.8 | 43.9 |
+| trim_bottom (%) | at least 3 | 25.5 | 36.9 | 9.5 |
+| trim_step (%) | at most 1.2 | 1.047 | | |
+| startup (us after 1.71 V) | at most 5 | 0.76 | 0.41 | 1.23 |
+| startup_mismatch (us, worst of 8) | at most 5 | 0.92 | | |
 | supply_current (uA at 10 uA input) | at most 80 | 36.6 | | |
 | agreement (%) | at most 1 | not built | not built | not built |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
-| residual_dead_time (ns, own row) | at most 0.3 | 0.016 | 0.050 | 0.005 |
+| residual_dead_time (ns, own row) | at most 0.3 | 0.025 | 0.053 | 0.003 |
 | reset_at_flip (nA, own row) | at most 10 | 0.00001 | 0.0000 | 0.0041 |
 | dead_state_recovery (own row) | 1 | 1 | 1 | 1 |
 
 The logic and flow rows wait for empico_cal, and agreement waits for the model, as
-signoff/pending lists. At tt the search picks code 25, and the untrimmed gain at the centre
-code 32 is 0.94 MHz/uA (0.79 at ss_cold, 1.15 at ff_hot). The crossings outside CI are in
+signoff/pending lists. At tt the search picks code 23, and the untrimmed gain at the centre
+code 32 is 0.93 MHz/uA (0.78 at ss_cold, 1.13 at ff_hot). The crossings outside CI are in
 doc/crossings.rst.
 
 ## Blocks
