@@ -100,7 +100,8 @@ The last column names the bench, row or test of this project that exercises the 
      - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
      - low
      - Each search is at most eight transients, run with the calibration clock held. The whole
-       sign-off run takes about 60 CPU minutes, 9 minutes on eight cores.
+       sign-off run took 57 CPU minutes, 9 minutes on eight cores, in the CI run of
+       2026-12-24.
      - CI log of the whole run's time
    * - S1
      - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the
@@ -108,8 +109,8 @@ The last column names the bench, row or test of this project that exercises the 
      - high
      - The mirror pair is 8 repeated 20/3 devices a side (480 um2), in weak to moderate
        inversion across the range. The kit's model gives 20 /V at 0.1 uA and 14 to 20 /V at
-       10 uA, a smaller spread than the case assumed. Over 8 fixed-seed samples at tt the
-       ratio changes by at most 0.126% (rms 0.082%, so about 0.25% at three sigma), against
+       10 uA, a smaller spread than the case assumed. In the CI run of 2026-12-24, over 8
+       fixed-seed samples at tt, the ratio changes by at most 0.126% (rms 0.082%, so about 0.25% at three sigma), against
        0.3%.
      - mirror_ratio bench with 8 fixed-seed samples; mirror_ratio and mirror_ratio_mismatch rows
    * - S2
@@ -118,5 +119,6 @@ The last column names the bench, row or test of this project that exercises the 
      - high
      - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
        both crossings of passives against transistors. The residual is 0.025, 0.053 and
-       0.003 ns at tt, ss_cold and ff_hot, and 0.220 and 0.264 ns at the two crossings.
+       0.003 ns at tt, ss_cold and ff_hot (CI run of 2026-12-24), and 0.218 and 0.264 ns
+       at the two crossings (doc/crossings.rst).
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst

@@ -38,3 +38,9 @@ Photodiode sidewall in forward bias
 Stiff logic inputs
   The trim code, clock and reset sources drive their standard cells through 1 kohm, as a real
   driver would.
+
+Dark current from a transient
+  The linearity bench first read the dark current as the average probe current over a
+  microsecond of transient at zero photocurrent. The 2 pF input node was still settling, and
+  the figure read 71 nA at ff_hot. It now comes from an operating point with the supply
+  source at its DC value, which gives 0.88 nA there.
