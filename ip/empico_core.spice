@@ -30,12 +30,19 @@ xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * ramp banks
 * rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
-xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=6.3
-xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=6.3
+xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=25.6
+xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=25.6
 * main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
-* code 0 at ss, -40 C, 1.89 V, passives high and code 63 at ff, 85 C, 1.71 V, passives low
-xcmain1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=15.05 l=15.05
-xcmain2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=15.05 l=15.05
+* code 0 at ss, -40 C, 1.89 V, passives high and code 63 at ff, 85 C, 1.71 V, passives low;
+* four units a ramp, interleaved in the layout, hold the area and edge of one 15.05 um plate
+xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
 
 * begin generated trim arrays (scripts/trim_array.py), do not edit by hand
 * ramp 1 trim array
@@ -182,15 +189,17 @@ xtcap2_5_31 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * latch, ramp 1 side
 * lvt pull-up keeps overdrive on both sides of the trip point over supply and temperature
+* both ramp-side devices are small together, which bounds the class-a current of a ramp
+* resting near the trip point and keeps the trip point a ratio of two strong-inversion devices
 xqbpq qbmid q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqbpr qb ramp1 qbmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqbnr qb ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqbpr qb ramp1 qbmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbnr qb ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqbnq qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch, ramp 2 side
 xqpq qmid qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqpr q ramp2 qmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqnr q ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqpr q ramp2 qmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqnr q ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy of the output buffer's input on qb
@@ -206,6 +215,31 @@ xdetlim det vss detlower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1
 xdetn1 det q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetn2 det qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetcap det vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdetr1 ramp1 det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetr2 ramp2 det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* recovery latch
+* det acts on the core only through logic, and the weak pfet holds det high once it passes
+* the inverter's threshold, so a recovery runs until q is fully high; a detector that acted
+* on the ramps directly settled where its pull-down matched the input current
+xdetinvp detb det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetinvn detb det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdethold det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* recovery stretch
+* stretch rises at once with det and falls through the long nfet in 20 to 50 ns, so the
+* action outlasts det until both banks behind rz are discharged
+xstretchset stretch detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstretchdrain stretch vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstretchcap stretch vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xstretchinvp stretchb stretch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstretchinvn stretchb stretch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrecp recover stretchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrecn recover stretchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* recovery action
+* both banks are reset and qb is held low, so the latch leaves with q high and ramp 2 charging
+xdetr1 ramp1 recover vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetr2 ramp2 recover vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetqb qb recover vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matching drain load on q
+xdetqd q vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends empico_core
