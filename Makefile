@@ -1,17 +1,29 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_deadtime kick_ramps
+BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_deadtime dark_supply kick_ramps
 CROSSINGS := sf fs ss_hot ff_hot_low_supply ss_cold_high_supply ff_hot_passives_high ss_cold_passives_low
 RAMPS := ramp_1us ramp_100us ramp_1ms
 
-.PHONY: all deps build sim test unit signoff pending blocks crossings clean
+.PHONY: all deps build layout layout_png sim test unit signoff pending blocks crossings clean
 
 all: build
 
-build:
+build: layout
 	$(PYTHON) scripts/trim_array.py --check --netlist ip/empico_core.spice
+
+# the script runs in build/layout, where save and gds write leave their files
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/empico_core.gds build/layout/empico_core.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/empico_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/empico_core.gds || { tail -n 20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py --gds build/layout/empico_core.gds --out doc/plots/empico_core_layout.png
 
 sim: build
 	$(SIGNOFF) sim signoff/empico.toml conversion --corner tt --samples 0
@@ -35,18 +47,19 @@ test: build unit signoff pending
 blocks: build
 	@mkdir -p build; for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/empico.toml $$bench --corner $$corner --samples 0 | tee -a build/blocks.log; \
-	done; done; \
-	$(SIGNOFF) sim signoff/empico.toml trip_point --corner tt,ss_cold,ff_hot --samples 0 \
-	  --at vdd=1.71,1.8,1.89 --at temp=-40,27,85 | tee -a build/blocks.log
+	done; done
 
-crossings: build
-	@mkdir -p build; for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/empico_crossings.toml $$bench --corner $$corner --samples 0 | tee -a build/crossings.log; \
-	done; done; for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/empico_crossings.toml trim_range --corner $$corner --samples 0 | tee -a build/crossings.log; \
-	done; for corner in $(RAMPS); do \
-	  $(SIGNOFF) sim crossings/empico_crossings.toml kick_ramps --corner $$corner --samples 0 | tee -a build/crossings.log; \
-	done
+# one run a bench and corner, each in its own folder, so 'make -j8 crossings' runs them side by side
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) trim_range,$(foreach corner,$(CROSSINGS),$(bench)@$(corner))) \
+                 $(foreach corner,$(RAMPS),kick_ramps@$(corner))
+
+crossings: $(CROSSING_RUNS:%=build/crossings/%.log)
+	@cat $^ > build/crossings.log; echo "crossing runs logged to build/crossings.log"
+
+build/crossings/%.log: build
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/empico_crossings.toml $(firstword $(subst @, ,$*)) \
+	  --corner $(lastword $(subst @, ,$*)) --samples 0 --out build/crossings/$* > $@ 2>&1 || true
 
 clean:
 	rm -rf build

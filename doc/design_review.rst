@@ -122,3 +122,68 @@ The last column names the bench, row or test of this project that exercises the 
        0.003 ns at tt, ss_cold and ff_hot (CI run of 2026-12-24), and 0.218 and 0.264 ns
        at the two crossings (doc/crossings.rst).
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst
+
+Review of the first circuit
+---------------------------
+
+The landed netlists and their waveforms were reviewed after the first circuit. F4 to F6 come
+from a review of the planned F1 and F2 change, which ruled out a series current limiter. The
+figures in the last column are from the runs named there, on the extracted core unless the
+row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At ff, 85 C, 1.89 V with passives high the dead-state detector, a linear loop, rests
+       where its pull-down matches the input current (q, qb and det near 0.6 V).
+     - high
+     - det acts through an inverter with a holding pfet, and a stretched pulse resets both
+       banks and holds qb low until the banks are discharged (doc/notes/dead_state_recovery.rst).
+     - core_handoff from the upset and from eight start states; dead_state_recovery at every
+       corner, dead_state_recovery_mismatch over 8 samples; crossings in doc/crossings.rst
+   * - F2
+     - The ramp-side input of each NOR conducts class-A current between the nfet threshold and
+       the trip point: 9.8 uA of supply at 0.1 uA and 86 uA with a ramp parked at 0.73 V at
+       ff_hot.
+     - high
+     - Both ramp-side devices are scaled down together (pfet 1.26/0.6, nfet 0.63/0.5), and the
+       loads on the outputs have long first stages (doc/notes/dark_supply.rst).
+     - dark_supply bench and row at every corner; supply bench at 0.1, 1 and 10 uA
+   * - F3
+     - The core bench's upset pfet leaks 35 to 40 nA into iin at ff and 85 C, so the hand-off
+       count runs 24 to 29% high.
+     - medium
+     - The upset pfet's source and gate sit at 0 V and vdd outside the upset. The four core
+       benches include one fixture, benches/core_fixture.spice.
+     - core_handoff prints handoffs and expected_handoffs at every corner and crossing
+   * - F4
+     - A current limiter in the NOR's nfet leg makes Vt a pfet threshold, about 1 V/V of
+       supply and 1.7 mV/K, which breaks drift and the trim range.
+     - high
+     - No series limiter. The trip-point bench prints dVt/dvdd and dVt/dT beside Vt.
+     - trip_point bench at every corner; drift row
+   * - F5
+     - A limiter in the pull-up stack slows the cross-coupled pull-up, so the residual dead
+       time spreads past 0.3 ns.
+     - high
+     - No series limiter; the delay that the smaller devices add is cancelled by Rz, and the
+       wiring on the latch outputs is kept short (doc/notes/latch_delay_wiring.rst).
+     - core_deadtime at every corner and both passives crossings; residual_dead_time rows in
+       both configurations
+   * - F6
+     - The supply budget counted the mirror's replica as 1 uA, where the replica and its bias
+       copy draw about 2 uA at 10 uA.
+     - low
+     - The budget carries 2 uA for the mirror's branches.
+     - supply bench prints mirror_branches_ua beside idd_ua at 10 uA
+
+The changed core was to be read by one more reviewer with no part in its design, working from
+the specification and the core alone. No such reviewer was available to this change, so that
+review has not been done and stands in signoff/pending.

@@ -9,197 +9,323 @@ xreset1 ramp1 reset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xreset2 ramp2 reset2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset drivers
+* the drivers and the detector hang on buffered copies of q and qb, which keeps the wiring on
+* the latch outputs short; the latch's delay grows by about 80 ps for every 1 fF there
+xqdn qdb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqdp qdb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqdbn qd qdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqdbp qd qdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqbdn1 qbdb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbdp1 qbdb qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbdn2 qbd qbdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbdp2 qbd qbdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * each reset is the AND of its far output high and the near output low, so a reset acts only
 * on a settled flip; a reset on the far output alone undid slow flips in mismatch samples, and
 * one on an inverter of it held both ramps at the latch's metastable point at ss_cold
-xrbuf1n reset1b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbuf1p reset1b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbuf1n reset1b qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbuf1p reset1b qd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdrv1pa reset1mid reset1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrv1pb reset1 qb reset1mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv1pb reset1 qbd reset1mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrv1na reset1 reset1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdrv1nb reset1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbuf2n reset2b qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbuf2p reset2b qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdrv1nb reset1 qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbuf2n reset2b qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbuf2p reset2b qbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdrv2pa reset2mid reset2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrv2pb reset2 q reset2mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv2pb reset2 qd reset2mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrv2na reset2 reset2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdrv2nb reset2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrv2nb reset2 qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * kick hold on ramp 2
 xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp banks
 * rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
-xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=25.6
-xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=25.6
+xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=52.4
+xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=52.4
 * main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
 * code 0 at ss, -40 C, 1.89 V, passives high and code 63 at ff, 85 C, 1.71 V, passives low;
 * four units a ramp, interleaved in the layout, hold the area and edge of one 15.05 um plate
-xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
-xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
+xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * begin generated trim arrays (scripts/trim_array.py), do not edit by hand
 * ramp 1 trim array
-xtsw1_0 group1_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_0_0 bank1 group1_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw1_1 group1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtcap1_1_0 bank1 group1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_1_1 bank1 group1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw1_2 group1_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtcap1_2_0 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_2_1 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_2_2 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_2_3 bank1 group1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw1_3 group1_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xtcap1_3_0 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_1 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_2 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_3 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_4 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_5 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_6 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_3_7 bank1 group1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw1_4 group1_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtcap1_4_0 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_1 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_2 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_3 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_4 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_5 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_6 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_7 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_8 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_9 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_10 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_11 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_12 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_13 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_14 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_4_15 bank1 group1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw1_5 group1_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xtcap1_5_0 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_1 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_2 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_3 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_4 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_5 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_6 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_7 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_8 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_9 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_10 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_11 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_12 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_13 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_14 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_15 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_16 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_17 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_18 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_19 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_20 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_21 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_22 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_23 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_24 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_25 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_26 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_27 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_28 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_29 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_30 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap1_5_31 bank1 group1_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap1_0_0 bank1 plate1_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_0_0 plate1_0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_1_0 bank1 plate1_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_1_0 plate1_1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_1_1 bank1 plate1_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_1_1 plate1_1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_2_0 bank1 plate1_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_2_0 plate1_2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_2_1 bank1 plate1_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_2_1 plate1_2_1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_2_2 bank1 plate1_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_2_2 plate1_2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_2_3 bank1 plate1_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_2_3 plate1_2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_0 bank1 plate1_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_0 plate1_3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_1 bank1 plate1_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_1 plate1_3_1 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_2 bank1 plate1_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_2 plate1_3_2 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_3 bank1 plate1_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_3 plate1_3_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_4 bank1 plate1_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_4 plate1_3_4 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_5 bank1 plate1_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_5 plate1_3_5 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_6 bank1 plate1_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_6 plate1_3_6 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_3_7 bank1 plate1_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_3_7 plate1_3_7 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_0 bank1 plate1_4_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_0 plate1_4_0 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_1 bank1 plate1_4_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_1 plate1_4_1 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_2 bank1 plate1_4_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_2 plate1_4_2 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_3 bank1 plate1_4_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_3 plate1_4_3 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_4 bank1 plate1_4_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_4 plate1_4_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_5 bank1 plate1_4_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_5 plate1_4_5 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_6 bank1 plate1_4_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_6 plate1_4_6 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_7 bank1 plate1_4_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_7 plate1_4_7 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_8 bank1 plate1_4_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_8 plate1_4_8 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_9 bank1 plate1_4_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_9 plate1_4_9 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_10 bank1 plate1_4_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_10 plate1_4_10 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_11 bank1 plate1_4_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_11 plate1_4_11 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_12 bank1 plate1_4_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_12 plate1_4_12 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_13 bank1 plate1_4_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_13 plate1_4_13 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_14 bank1 plate1_4_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_14 plate1_4_14 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_4_15 bank1 plate1_4_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_4_15 plate1_4_15 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_0 bank1 plate1_5_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_0 plate1_5_0 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_1 bank1 plate1_5_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_1 plate1_5_1 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_2 bank1 plate1_5_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_2 plate1_5_2 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_3 bank1 plate1_5_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_3 plate1_5_3 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_4 bank1 plate1_5_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_4 plate1_5_4 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_5 bank1 plate1_5_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_5 plate1_5_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_6 bank1 plate1_5_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_6 plate1_5_6 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_7 bank1 plate1_5_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_7 plate1_5_7 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_8 bank1 plate1_5_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_8 plate1_5_8 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_9 bank1 plate1_5_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_9 plate1_5_9 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_10 bank1 plate1_5_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_10 plate1_5_10 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_11 bank1 plate1_5_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_11 plate1_5_11 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_12 bank1 plate1_5_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_12 plate1_5_12 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_13 bank1 plate1_5_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_13 plate1_5_13 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_14 bank1 plate1_5_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_14 plate1_5_14 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_15 bank1 plate1_5_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_15 plate1_5_15 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_16 bank1 plate1_5_16 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_16 plate1_5_16 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_17 bank1 plate1_5_17 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_17 plate1_5_17 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_18 bank1 plate1_5_18 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_18 plate1_5_18 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_19 bank1 plate1_5_19 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_19 plate1_5_19 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_20 bank1 plate1_5_20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_20 plate1_5_20 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_21 bank1 plate1_5_21 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_21 plate1_5_21 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_22 bank1 plate1_5_22 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_22 plate1_5_22 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_23 bank1 plate1_5_23 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_23 plate1_5_23 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_24 bank1 plate1_5_24 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_24 plate1_5_24 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_25 bank1 plate1_5_25 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_25 plate1_5_25 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_26 bank1 plate1_5_26 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_26 plate1_5_26 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_27 bank1 plate1_5_27 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_27 plate1_5_27 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_28 bank1 plate1_5_28 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_28 plate1_5_28 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_29 bank1 plate1_5_29 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_29 plate1_5_29 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_30 bank1 plate1_5_30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_30 plate1_5_30 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap1_5_31 bank1 plate1_5_31 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw1_5_31 plate1_5_31 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ramp 2 trim array
-xtsw2_0 group2_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_0_0 bank2 group2_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw2_1 group2_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtcap2_1_0 bank2 group2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_1_1 bank2 group2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw2_2 group2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtcap2_2_0 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_2_1 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_2_2 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_2_3 bank2 group2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw2_3 group2_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xtcap2_3_0 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_1 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_2 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_3 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_4 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_5 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_6 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_3_7 bank2 group2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw2_4 group2_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtcap2_4_0 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_1 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_2 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_3 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_4 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_5 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_6 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_7 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_8 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_9 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_10 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_11 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_12 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_13 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_14 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_4_15 bank2 group2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtsw2_5 group2_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xtcap2_5_0 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_1 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_2 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_3 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_4 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_5 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_6 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_7 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_8 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_9 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_10 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_11 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_12 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_13 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_14 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_15 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_16 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_17 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_18 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_19 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_20 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_21 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_22 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_23 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_24 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_25 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_26 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_27 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_28 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_29 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_30 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xtcap2_5_31 bank2 group2_5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xtcap2_0_0 bank2 plate2_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_0_0 plate2_0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_1_0 bank2 plate2_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_1_0 plate2_1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_1_1 bank2 plate2_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_1_1 plate2_1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_2_0 bank2 plate2_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_2_0 plate2_2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_2_1 bank2 plate2_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_2_1 plate2_2_1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_2_2 bank2 plate2_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_2_2 plate2_2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_2_3 bank2 plate2_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_2_3 plate2_2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_0 bank2 plate2_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_0 plate2_3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_1 bank2 plate2_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_1 plate2_3_1 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_2 bank2 plate2_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_2 plate2_3_2 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_3 bank2 plate2_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_3 plate2_3_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_4 bank2 plate2_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_4 plate2_3_4 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_5 bank2 plate2_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_5 plate2_3_5 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_6 bank2 plate2_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_6 plate2_3_6 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_3_7 bank2 plate2_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_3_7 plate2_3_7 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_0 bank2 plate2_4_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_0 plate2_4_0 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_1 bank2 plate2_4_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_1 plate2_4_1 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_2 bank2 plate2_4_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_2 plate2_4_2 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_3 bank2 plate2_4_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_3 plate2_4_3 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_4 bank2 plate2_4_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_4 plate2_4_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_5 bank2 plate2_4_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_5 plate2_4_5 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_6 bank2 plate2_4_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_6 plate2_4_6 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_7 bank2 plate2_4_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_7 plate2_4_7 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_8 bank2 plate2_4_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_8 plate2_4_8 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_9 bank2 plate2_4_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_9 plate2_4_9 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_10 bank2 plate2_4_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_10 plate2_4_10 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_11 bank2 plate2_4_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_11 plate2_4_11 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_12 bank2 plate2_4_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_12 plate2_4_12 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_13 bank2 plate2_4_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_13 plate2_4_13 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_14 bank2 plate2_4_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_14 plate2_4_14 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_4_15 bank2 plate2_4_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_4_15 plate2_4_15 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_0 bank2 plate2_5_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_0 plate2_5_0 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_1 bank2 plate2_5_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_1 plate2_5_1 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_2 bank2 plate2_5_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_2 plate2_5_2 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_3 bank2 plate2_5_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_3 plate2_5_3 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_4 bank2 plate2_5_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_4 plate2_5_4 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_5 bank2 plate2_5_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_5 plate2_5_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_6 bank2 plate2_5_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_6 plate2_5_6 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_7 bank2 plate2_5_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_7 plate2_5_7 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_8 bank2 plate2_5_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_8 plate2_5_8 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_9 bank2 plate2_5_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_9 plate2_5_9 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_10 bank2 plate2_5_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_10 plate2_5_10 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_11 bank2 plate2_5_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_11 plate2_5_11 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_12 bank2 plate2_5_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_12 plate2_5_12 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_13 bank2 plate2_5_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_13 plate2_5_13 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_14 bank2 plate2_5_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_14 plate2_5_14 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_15 bank2 plate2_5_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_15 plate2_5_15 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_16 bank2 plate2_5_16 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_16 plate2_5_16 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_17 bank2 plate2_5_17 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_17 plate2_5_17 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_18 bank2 plate2_5_18 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_18 plate2_5_18 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_19 bank2 plate2_5_19 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_19 plate2_5_19 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_20 bank2 plate2_5_20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_20 plate2_5_20 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_21 bank2 plate2_5_21 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_21 plate2_5_21 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_22 bank2 plate2_5_22 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_22 plate2_5_22 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_23 bank2 plate2_5_23 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_23 plate2_5_23 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_24 bank2 plate2_5_24 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_24 plate2_5_24 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_25 bank2 plate2_5_25 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_25 plate2_5_25 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_26 bank2 plate2_5_26 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_26 plate2_5_26 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_27 bank2 plate2_5_27 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_27 plate2_5_27 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_28 bank2 plate2_5_28 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_28 plate2_5_28 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_29 bank2 plate2_5_29 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_29 plate2_5_29 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_30 bank2 plate2_5_30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_30 plate2_5_30 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcap2_5_31 bank2 plate2_5_31 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtsw2_5_31 plate2_5_31 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * end generated trim arrays
 
 * latch, ramp 1 side
 * lvt pull-up keeps overdrive on both sides of the trip point over supply and temperature
 * both ramp-side devices are small together, which bounds the class-a current of a ramp
-* resting near the trip point and keeps the trip point a ratio of two strong-inversion devices
-xqbpq qbmid q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqbpr qb ramp1 qbmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqbnr qb ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* resting near the trip point and keeps the trip point a ratio of two strong-inversion devices;
+* the cross-coupled pfet is narrow, because the ramp-side pfet in series sets the pull-up and a
+* wide one only loaded the other output
+xqbpq qbmid q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqbpr qb ramp1 qbmid vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.6 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xqbnr qb ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xqbnq qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch, ramp 2 side
-xqpq qmid qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqpr q ramp2 qmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqnr q ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqpq qmid qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqpr q ramp2 qmid vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.6 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xqnr q ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xqnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy of the output buffer's input on qb
@@ -209,11 +335,11 @@ xqbdp qbdummy qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * dead-state detector
 * the long pfet sits next to det, so its channel charge cannot dump onto det when the short
 * input pair opens, and det rises only when q and qb both stay low for tens of ns
-xdetp1 detupper q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetp2 detlower qb detupper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetp1 detupper qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetp2 detlower qbd detupper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetlim det vss detlower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetn1 det q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetn2 det qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetn1 det qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetn2 det qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetcap det vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * recovery latch

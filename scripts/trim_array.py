@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Type out the two 6-bit MIM trim arrays of empico_core.
 
-Each bit k is a group of 2**k separate unit capacitors whose top plates sit on the ramp bank
-node and whose bottom plates share one nfet switch to vss. The switch width scales with the
-group, so the off-state junction capacitance in series with each group stays binary.
+Each bit k is a group of 2**k unit capacitors whose top plates sit on the ramp bank node.
+Every unit has its own nfet switch from its bottom plate to vss, so a unit and its switch are
+one cell that the layout repeats, and the bits stay binary whatever the routing of the gates.
 The section between the markers in ip/empico_core.spice is replaced in place.
 """
 import argparse
@@ -27,12 +27,12 @@ def mos(name, drain, gate, source, body, model, width, length):
 def array(ramp, unit, switch_width, switch_length):
     lines = [f"* ramp {ramp} trim array"]
     for bit in range(BITS):
-        group = f"group{ramp}_{bit}"
-        lines.append(mos(f"xtsw{ramp}_{bit}", group, f"trim{bit}", "vss", "vss", "nfet_01v8",
-                         switch_width * 2 ** bit, switch_length))
         for index in range(2 ** bit):
-            lines.append(f"xtcap{ramp}_{bit}_{index} bank{ramp} {group} sky130_fd_pr__cap_mim_m3_1 "
+            plate = f"plate{ramp}_{bit}_{index}"
+            lines.append(f"xtcap{ramp}_{bit}_{index} bank{ramp} {plate} sky130_fd_pr__cap_mim_m3_1 "
                          f"w={unit:g} l={unit:g}")
+            lines.append(mos(f"xtsw{ramp}_{bit}_{index}", plate, f"trim{bit}", "vss", "vss",
+                             "nfet_01v8", switch_width, switch_length))
     return lines
 
 
@@ -47,7 +47,7 @@ def section(unit, switch_width, switch_length):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--netlist", default="ip/empico_core.spice")
-    parser.add_argument("--unit", type=float, default=1.5, help="unit MIM side in um")
+    parser.add_argument("--unit", type=float, default=1.35, help="unit MIM side in um")
     parser.add_argument("--switch-width", type=float, default=0.42, help="switch width per unit in um")
     parser.add_argument("--switch-length", type=float, default=0.15)
     parser.add_argument("--check", action="store_true",

@@ -1,27 +1,30 @@
-Dead-state recovery at ff, 85 C with passives high
-==================================================
+Dead-state recovery
+===================
 
-The core_handoff bench forces the core into the dead state (both ramps at the rail, q and qb
-low) and counts hand-offs after the detector has acted. At tt, ss_cold, ff_hot and every
-crossing but one the core recovers within 0.1 us. At ff, 85 C and 1.89 V with passives high
-it does not: the detector resets both ramps only until q and qb start to rise, then the
-input current, the detector's pull-down and the latch settle in a balanced state with q, qb
-and det near 0.6 V and both ramps just above the trip point. The detector is a negative
-feedback loop around the dead state, so it can rest where it just balances the input
-current.
+With both ramps above the trip point, q and qb are both low, both steering switches conduct
+and neither reset acts. A slow NOR of the latch outputs (det) detects this state.
 
-Three changes were tried and taken out again, because each broke recovery at a corner that
-passed before:
+The first detector drove the ramp resets from det directly. It was a linear negative-feedback
+loop around the dead state: at ff, 85 C and 1.89 V with passives high it rested where its
+pull-down matched the input current, with q, qb and det near 0.6 V. Three detector changes
+that kept the direct drive failed at other corners.
 
-1. The detector reset ramp 2 alone, as the kick does. ramp 1 then stayed above the trip
-   point, because its reset waits for q to pass the reset buffer's threshold, and q rested
-   near 0.85 V. Recovery failed at ff_hot.
-2. det drove a skewed inverter (trip near 0.4 V) that lifted q through a small pfet. The loop
-   then oscillated around the same balanced state at tt, ff_hot and sf.
-3. The inverter's buffered output drove stronger ramp resets (1/0.3), and a weak pfet held
-   det up while the inverter was tripped. The reset pulse still ended within 5 ns, as soon as
-   q and qb began to rise, with the ramp banks behind Rz still charged above the trip point.
+The detector now acts through logic. det drives an inverter, and a weak pfet from that
+inverter's output holds det high once it has passed the threshold. The inverter sets a
+stretch node at once, a long nfet discharges it in 20 to 50 ns, and two inverters turn it into
+recover, which resets both ramps and holds qb low. The latch therefore leaves with q high and
+ramp 2 charging.
 
-The case stays open. A fix needs the detector's action to last until both banks are
-discharged, for example a one-shot of fixed length, and is left for the next change to the
-core. It is listed in signoff/pending and in doc/crossings.rst.
+Two intermediate versions failed in core_handoff started from q high, qb low and both ramps at
+the rail, at ff, 85 C with passives high:
+
+1. det, held by the pfet, still drove the resets directly. The core settled near the trip
+   point with det below the inverter's threshold, so the hold never engaged.
+2. recover followed det without the stretch. q rose while ramp 2's node was pulled down, det
+   fell within 5 ns, and the bank behind Rz, still at 1.07 V, pulled ramp 2 back above the trip
+   point. The stretch keeps recover on until both banks are discharged.
+
+core_handoff now starts the core from each of the four levels of q and qb with both ramps and
+banks at the rail and at the trip point, besides the upset, and prints recovered = 1 only when
+all nine cases resume hand-offs. The row dead_state_recovery holds it at every corner, and
+dead_state_recovery_mismatch over 8 fixed-seed samples at tt.
