@@ -14,6 +14,14 @@ rforce_bar force_bar_source force_bar 1k
 rforce_rail force force_rail 1k
 xforce_iin iin force_bar force_rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* copy of the ramp 1 reset switch: its gate and drain follow the core's reset1 and ramp1 through
+* buffers that draw nothing from them, so its current is that of the switch in the core, also
+* when the core is an extracted netlist whose devices carry the extractor's names
+breset_gate reset_copy_gate 0 v = v(xcore.reset1)
+breset_drain reset_copy_source 0 v = v(xcore.ramp1)
+vreset_copy reset_copy_source reset_copy_drain 0
+xreset_copy reset_copy_drain reset_copy_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * start states; zero in every run from the supply ramp, where all nodes start at 0 V
 .ic v(q)={q_start} v(qb)={qb_start} v(xcore.ramp1)={ramp_start} v(xcore.ramp2)={ramp_start}
 + v(xcore.bank1)={ramp_start} v(xcore.bank2)={ramp_start}
@@ -39,7 +47,7 @@ set gain_text = "$&gain_1ua"
 * hand-offs at 0.1 uA: every crossing of q through half the supply in the window
 alterparam iset = 0.1u
 reset
-save q qb vdd vprobe#branch xcore.det xcore.ramp1 @m.xcore.xreset1.msky130_fd_pr__nfet_01v8[id]
+save q qb vdd vprobe#branch xcore.det xcore.ramp1 vreset_copy#branch
 tran 2n 63u
 let qn = v(q)/v(vdd)
 let qbn = v(qb)/v(vdd)
@@ -62,7 +70,7 @@ meas tran trip_v max v(xcore.ramp1) from=$&trip_from to=$&trip_flip
 * reset current of the charging ramp 1 up to the moment q has risen by a tenth of the
 * supply, which comes after qb crosses the other nor's threshold
 meas tran q_start_at when qn=0.1 rise=2 td=2.5u
-let reset_current = abs(@m.xcore.xreset1.msky130_fd_pr__nfet_01v8[id])
+let reset_current = abs(i(vreset_copy))
 let reset_window = q_start_at - 1e-6
 meas tran reset_peak max reset_current from=$&reset_window to=$&q_start_at
 let reset_leak_na = reset_peak*1e9
@@ -101,9 +109,11 @@ set recovery_text = "$&recovery_us"
 set dead_text = "$&dead_state_v"
 
 * start states: each of the four levels of q and qb, with both ramps and banks at the rail
-* and at the trip point and the supply already up; recovered when q toggles after 10 us
+* and at the trip point and the supply already up, at 1 uA so that each run is short on the
+* extracted core; recovered when q toggles at least three times after 3 us
 alterparam force = 0
 alterparam powered = 1
+alterparam iset = 1u
 setplot const
 let supply = $supply_text
 let trip = $trip_text
@@ -124,13 +134,13 @@ while state < 8
   alterparam ramp_start = $ramp_text
   reset
   save q
-  tran 2n 30u
+  tran 1n 8u
   let high = v(q) gt supply/2
   let points = length(high)
-  let after = time gt 10e-6
+  let after = time gt 3e-6
   let edges = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]
   let state_edges = mean(edges)*(points-1)
-  echo "start state q=$q_text qb=$qb_text ramps=$ramp_text: $&state_edges edges after 10 us"
+  echo "start state q=$q_text qb=$qb_text ramps=$ramp_text: $&state_edges edges after 3 us"
   if state_edges ge 3
     let states_recovered = states_recovered + 1
   end

@@ -40,274 +40,274 @@ xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * ramp banks
 * rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
-xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=52.4
-xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=52.4
+xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=46.4
+xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=46.4
 * main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
-* code 0 at ss, -40 C, 1.89 V, passives high and code 63 at ff, 85 C, 1.71 V, passives low;
-* four units a ramp, interleaved in the layout, hold the area and edge of one 15.05 um plate
-xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* code 0 at ff, 85 C, 1.89 V, passives high and code 63 at ss, -40 C, 1.71 V, passives low;
+* four units a ramp, interleaved in the layout
+xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
 
 * begin generated trim arrays (scripts/trim_array.py), do not edit by hand
 * ramp 1 trim array
-xtcap1_0_0 bank1 plate1_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_0_0 bank1 plate1_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_0_0 plate1_0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_1_0 bank1 plate1_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_1_0 bank1 plate1_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_1_0 plate1_1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_1_1 bank1 plate1_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_1_1 bank1 plate1_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_1_1 plate1_1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_2_0 bank1 plate1_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_2_0 bank1 plate1_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_2_0 plate1_2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_2_1 bank1 plate1_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_2_1 bank1 plate1_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_2_1 plate1_2_1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_2_2 bank1 plate1_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_2_2 bank1 plate1_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_2_2 plate1_2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_2_3 bank1 plate1_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_2_3 bank1 plate1_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_2_3 plate1_2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_0 bank1 plate1_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_0 bank1 plate1_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_0 plate1_3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_1 bank1 plate1_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_1 bank1 plate1_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_1 plate1_3_1 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_2 bank1 plate1_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_2 bank1 plate1_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_2 plate1_3_2 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_3 bank1 plate1_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_3 bank1 plate1_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_3 plate1_3_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_4 bank1 plate1_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_4 bank1 plate1_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_4 plate1_3_4 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_5 bank1 plate1_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_5 bank1 plate1_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_5 plate1_3_5 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_6 bank1 plate1_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_6 bank1 plate1_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_6 plate1_3_6 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_3_7 bank1 plate1_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_3_7 bank1 plate1_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_3_7 plate1_3_7 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_0 bank1 plate1_4_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_0 bank1 plate1_4_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_0 plate1_4_0 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_1 bank1 plate1_4_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_1 bank1 plate1_4_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_1 plate1_4_1 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_2 bank1 plate1_4_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_2 bank1 plate1_4_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_2 plate1_4_2 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_3 bank1 plate1_4_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_3 bank1 plate1_4_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_3 plate1_4_3 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_4 bank1 plate1_4_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_4 bank1 plate1_4_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_4 plate1_4_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_5 bank1 plate1_4_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_5 bank1 plate1_4_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_5 plate1_4_5 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_6 bank1 plate1_4_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_6 bank1 plate1_4_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_6 plate1_4_6 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_7 bank1 plate1_4_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_7 bank1 plate1_4_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_7 plate1_4_7 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_8 bank1 plate1_4_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_8 bank1 plate1_4_8 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_8 plate1_4_8 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_9 bank1 plate1_4_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_9 bank1 plate1_4_9 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_9 plate1_4_9 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_10 bank1 plate1_4_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_10 bank1 plate1_4_10 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_10 plate1_4_10 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_11 bank1 plate1_4_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_11 bank1 plate1_4_11 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_11 plate1_4_11 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_12 bank1 plate1_4_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_12 bank1 plate1_4_12 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_12 plate1_4_12 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_13 bank1 plate1_4_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_13 bank1 plate1_4_13 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_13 plate1_4_13 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_14 bank1 plate1_4_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_14 bank1 plate1_4_14 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_14 plate1_4_14 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_4_15 bank1 plate1_4_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_4_15 bank1 plate1_4_15 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_4_15 plate1_4_15 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_0 bank1 plate1_5_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_0 bank1 plate1_5_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_0 plate1_5_0 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_1 bank1 plate1_5_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_1 bank1 plate1_5_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_1 plate1_5_1 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_2 bank1 plate1_5_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_2 bank1 plate1_5_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_2 plate1_5_2 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_3 bank1 plate1_5_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_3 bank1 plate1_5_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_3 plate1_5_3 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_4 bank1 plate1_5_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_4 bank1 plate1_5_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_4 plate1_5_4 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_5 bank1 plate1_5_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_5 bank1 plate1_5_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_5 plate1_5_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_6 bank1 plate1_5_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_6 bank1 plate1_5_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_6 plate1_5_6 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_7 bank1 plate1_5_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_7 bank1 plate1_5_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_7 plate1_5_7 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_8 bank1 plate1_5_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_8 bank1 plate1_5_8 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_8 plate1_5_8 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_9 bank1 plate1_5_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_9 bank1 plate1_5_9 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_9 plate1_5_9 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_10 bank1 plate1_5_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_10 bank1 plate1_5_10 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_10 plate1_5_10 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_11 bank1 plate1_5_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_11 bank1 plate1_5_11 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_11 plate1_5_11 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_12 bank1 plate1_5_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_12 bank1 plate1_5_12 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_12 plate1_5_12 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_13 bank1 plate1_5_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_13 bank1 plate1_5_13 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_13 plate1_5_13 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_14 bank1 plate1_5_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_14 bank1 plate1_5_14 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_14 plate1_5_14 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_15 bank1 plate1_5_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_15 bank1 plate1_5_15 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_15 plate1_5_15 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_16 bank1 plate1_5_16 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_16 bank1 plate1_5_16 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_16 plate1_5_16 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_17 bank1 plate1_5_17 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_17 bank1 plate1_5_17 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_17 plate1_5_17 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_18 bank1 plate1_5_18 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_18 bank1 plate1_5_18 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_18 plate1_5_18 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_19 bank1 plate1_5_19 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_19 bank1 plate1_5_19 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_19 plate1_5_19 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_20 bank1 plate1_5_20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_20 bank1 plate1_5_20 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_20 plate1_5_20 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_21 bank1 plate1_5_21 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_21 bank1 plate1_5_21 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_21 plate1_5_21 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_22 bank1 plate1_5_22 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_22 bank1 plate1_5_22 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_22 plate1_5_22 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_23 bank1 plate1_5_23 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_23 bank1 plate1_5_23 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_23 plate1_5_23 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_24 bank1 plate1_5_24 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_24 bank1 plate1_5_24 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_24 plate1_5_24 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_25 bank1 plate1_5_25 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_25 bank1 plate1_5_25 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_25 plate1_5_25 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_26 bank1 plate1_5_26 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_26 bank1 plate1_5_26 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_26 plate1_5_26 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_27 bank1 plate1_5_27 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_27 bank1 plate1_5_27 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_27 plate1_5_27 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_28 bank1 plate1_5_28 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_28 bank1 plate1_5_28 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_28 plate1_5_28 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_29 bank1 plate1_5_29 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_29 bank1 plate1_5_29 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_29 plate1_5_29 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_30 bank1 plate1_5_30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_30 bank1 plate1_5_30 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_30 plate1_5_30 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap1_5_31 bank1 plate1_5_31 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap1_5_31 bank1 plate1_5_31 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw1_5_31 plate1_5_31 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ramp 2 trim array
-xtcap2_0_0 bank2 plate2_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_0_0 bank2 plate2_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_0_0 plate2_0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_1_0 bank2 plate2_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_1_0 bank2 plate2_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_1_0 plate2_1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_1_1 bank2 plate2_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_1_1 bank2 plate2_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_1_1 plate2_1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_2_0 bank2 plate2_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_2_0 bank2 plate2_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_2_0 plate2_2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_2_1 bank2 plate2_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_2_1 bank2 plate2_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_2_1 plate2_2_1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_2_2 bank2 plate2_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_2_2 bank2 plate2_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_2_2 plate2_2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_2_3 bank2 plate2_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_2_3 bank2 plate2_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_2_3 plate2_2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_0 bank2 plate2_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_0 bank2 plate2_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_0 plate2_3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_1 bank2 plate2_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_1 bank2 plate2_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_1 plate2_3_1 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_2 bank2 plate2_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_2 bank2 plate2_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_2 plate2_3_2 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_3 bank2 plate2_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_3 bank2 plate2_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_3 plate2_3_3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_4 bank2 plate2_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_4 bank2 plate2_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_4 plate2_3_4 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_5 bank2 plate2_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_5 bank2 plate2_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_5 plate2_3_5 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_6 bank2 plate2_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_6 bank2 plate2_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_6 plate2_3_6 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_3_7 bank2 plate2_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_3_7 bank2 plate2_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_3_7 plate2_3_7 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_0 bank2 plate2_4_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_0 bank2 plate2_4_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_0 plate2_4_0 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_1 bank2 plate2_4_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_1 bank2 plate2_4_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_1 plate2_4_1 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_2 bank2 plate2_4_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_2 bank2 plate2_4_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_2 plate2_4_2 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_3 bank2 plate2_4_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_3 bank2 plate2_4_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_3 plate2_4_3 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_4 bank2 plate2_4_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_4 bank2 plate2_4_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_4 plate2_4_4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_5 bank2 plate2_4_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_5 bank2 plate2_4_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_5 plate2_4_5 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_6 bank2 plate2_4_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_6 bank2 plate2_4_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_6 plate2_4_6 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_7 bank2 plate2_4_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_7 bank2 plate2_4_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_7 plate2_4_7 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_8 bank2 plate2_4_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_8 bank2 plate2_4_8 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_8 plate2_4_8 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_9 bank2 plate2_4_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_9 bank2 plate2_4_9 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_9 plate2_4_9 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_10 bank2 plate2_4_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_10 bank2 plate2_4_10 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_10 plate2_4_10 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_11 bank2 plate2_4_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_11 bank2 plate2_4_11 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_11 plate2_4_11 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_12 bank2 plate2_4_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_12 bank2 plate2_4_12 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_12 plate2_4_12 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_13 bank2 plate2_4_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_13 bank2 plate2_4_13 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_13 plate2_4_13 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_14 bank2 plate2_4_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_14 bank2 plate2_4_14 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_14 plate2_4_14 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_4_15 bank2 plate2_4_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_4_15 bank2 plate2_4_15 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_4_15 plate2_4_15 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_0 bank2 plate2_5_0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_0 bank2 plate2_5_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_0 plate2_5_0 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_1 bank2 plate2_5_1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_1 bank2 plate2_5_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_1 plate2_5_1 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_2 bank2 plate2_5_2 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_2 bank2 plate2_5_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_2 plate2_5_2 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_3 bank2 plate2_5_3 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_3 bank2 plate2_5_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_3 plate2_5_3 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_4 bank2 plate2_5_4 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_4 bank2 plate2_5_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_4 plate2_5_4 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_5 bank2 plate2_5_5 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_5 bank2 plate2_5_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_5 plate2_5_5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_6 bank2 plate2_5_6 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_6 bank2 plate2_5_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_6 plate2_5_6 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_7 bank2 plate2_5_7 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_7 bank2 plate2_5_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_7 plate2_5_7 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_8 bank2 plate2_5_8 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_8 bank2 plate2_5_8 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_8 plate2_5_8 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_9 bank2 plate2_5_9 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_9 bank2 plate2_5_9 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_9 plate2_5_9 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_10 bank2 plate2_5_10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_10 bank2 plate2_5_10 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_10 plate2_5_10 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_11 bank2 plate2_5_11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_11 bank2 plate2_5_11 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_11 plate2_5_11 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_12 bank2 plate2_5_12 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_12 bank2 plate2_5_12 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_12 plate2_5_12 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_13 bank2 plate2_5_13 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_13 bank2 plate2_5_13 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_13 plate2_5_13 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_14 bank2 plate2_5_14 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_14 bank2 plate2_5_14 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_14 plate2_5_14 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_15 bank2 plate2_5_15 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_15 bank2 plate2_5_15 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_15 plate2_5_15 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_16 bank2 plate2_5_16 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_16 bank2 plate2_5_16 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_16 plate2_5_16 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_17 bank2 plate2_5_17 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_17 bank2 plate2_5_17 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_17 plate2_5_17 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_18 bank2 plate2_5_18 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_18 bank2 plate2_5_18 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_18 plate2_5_18 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_19 bank2 plate2_5_19 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_19 bank2 plate2_5_19 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_19 plate2_5_19 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_20 bank2 plate2_5_20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_20 bank2 plate2_5_20 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_20 plate2_5_20 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_21 bank2 plate2_5_21 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_21 bank2 plate2_5_21 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_21 plate2_5_21 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_22 bank2 plate2_5_22 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_22 bank2 plate2_5_22 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_22 plate2_5_22 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_23 bank2 plate2_5_23 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_23 bank2 plate2_5_23 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_23 plate2_5_23 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_24 bank2 plate2_5_24 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_24 bank2 plate2_5_24 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_24 plate2_5_24 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_25 bank2 plate2_5_25 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_25 bank2 plate2_5_25 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_25 plate2_5_25 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_26 bank2 plate2_5_26 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_26 bank2 plate2_5_26 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_26 plate2_5_26 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_27 bank2 plate2_5_27 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_27 bank2 plate2_5_27 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_27 plate2_5_27 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_28 bank2 plate2_5_28 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_28 bank2 plate2_5_28 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_28 plate2_5_28 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_29 bank2 plate2_5_29 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_29 bank2 plate2_5_29 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_29 plate2_5_29 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_30 bank2 plate2_5_30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_30 bank2 plate2_5_30 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_30 plate2_5_30 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtcap2_5_31 bank2 plate2_5_31 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xtcap2_5_31 bank2 plate2_5_31 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xtsw2_5_31 plate2_5_31 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * end generated trim arrays
 

@@ -91,7 +91,7 @@ set trim_map {
     x45254525x
     xxxxxxxxxx
 }
-set unit 1.35
+set unit 1.44
 set unit_pitch 3.1
 set line_pitch 0.7
 set bus_pitch 1.0
@@ -383,7 +383,7 @@ set stubs {}
 
 set array1 [trim_array 1 0 0 1 31.0]
 set array2 [trim_array 2 154.0 0 -1 123.0]
-set main [main_row 41.5 20.0 6.5 9.0]
+set main [main_row 41.5 20.0 6.33 9.0]
 lassign $main first_one below last above
 
 # banks: bank 1 below everything on the left, bank 2 on the right
@@ -401,7 +401,7 @@ rect m3 36.8 24.0 41.5 25.0
 rect m3 [expr {$last}] 24.0 117.2 25.0
 
 # rz: ramp end up to the core, bank end down to the bank line
-set rz_length 52.4
+set rz_length 46.4
 foreach {ramp x} {1 39.0 2 115.5} {
     box [format %.3fum $x] 35um [format %.3fum $x] 35um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rz$ramp l $rz_length guard 0

@@ -47,7 +47,7 @@ def section(unit, switch_width, switch_length):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--netlist", default="ip/empico_core.spice")
-    parser.add_argument("--unit", type=float, default=1.35, help="unit MIM side in um")
+    parser.add_argument("--unit", type=float, default=1.44, help="unit MIM side in um")
     parser.add_argument("--switch-width", type=float, default=0.42, help="switch width per unit in um")
     parser.add_argument("--switch-length", type=float, default=0.15)
     parser.add_argument("--check", action="store_true",

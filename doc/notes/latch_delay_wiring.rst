@@ -23,3 +23,9 @@ delay, and the residual reads -0.04, 0.09 and 0.02 ns at tt, ss_cold and ff_hot 
 extracted core. At the passives crossings Rz C and the latch delay part, and the residual
 reads -1.64 ns (ff, 85 C, passives high) and +2.01 ns (ss, -40 C, passives low). These
 crossings are listed in signoff/pending.
+
+Later the trim buses left the channel for a metal2 line under the arrays, and the channel went
+from 27 tracks to 21. The lighter wiring moved the residual to -0.54 to -0.85 ns (the run of
+signoff/empico_core.toml at tt, ss_cold and ff_hot), and Rz was shortened to 47.2 um. The same
+configuration then read -0.18, -0.04 and -0.05 ns at tt, ss_cold and ff_hot on the extracted
+core.

@@ -66,16 +66,33 @@ doc/crossings.rst.
 |---|---|---|---|
 | empico | ip/empico.spice | vdd vss ipd trim0..trim5 fout | top level with estimated wire loads |
 | empico_mirror | ip/empico_mirror.spice | vdd vss iin iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica |
-| empico_core | ip/empico_core.spice | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering and reset switches, NOR2 latch, dead-state detector |
+| empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering and reset switches, NOR2 latch, dead-state detector; drawn, and simulated from its extraction |
 | empico_kick | ip/empico_kick.spice | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current |
 | empico_buffer | ip/empico_buffer.spice | vdd vss in out | two inverters from q to the flip-flop's D pin |
 
 The trim arrays inside empico_core are typed out by scripts/trim_array.py, and `make build`
 fails when the netlist and the script disagree.
 
+## Layout
+
+empico_core is drawn by a short Magic script, layout/empico_core.tcl, which `make layout` runs
+in batch mode into build/layout/ (the GDS is never committed). It places the kit's device
+generators and draws every wire itself. Each ramp's four main capacitor units sit in one row,
+interleaved ABBABAAB between the two Rz. Each 6-bit trim array is a 10 by 10 map of unit MIMs
+(1.44 um) whose binary groups are spread about the array's centre inside a ring of dummy units,
+with one nfet switch under each unit. The steering and reset switches, the latch, its buffers
+and the detector sit in two transistor rows above the arrays, joined through a channel of
+metal3 tracks in which the ramps and the latch outputs each keep a track of their own. Wells
+and substrate are tied inside the cell and every port is labelled on metal.
+signoff/empico_core.toml checks the drawn core alone (DRC in the KLayout deck and Magic's
+rules, LVS, capacitance extraction, and the core's dead-time row), and signoff/empico.toml
+runs every row with the core extracted. `make layout_png` redraws doc/plots/empico_core_layout.png.
+
+![empico_core layout](doc/plots/empico_core_layout.png)
+
 ## Running it
 
-The project needs ngspice (45 was used), the SKY130A PDK at `$PDK_ROOT`, Python 3 with pytest,
+The project needs ngspice (45 was used), Magic (8.3 was used), the SKY130A PDK at `$PDK_ROOT`, Python 3 with pytest,
 and `signoff`, the sign-off tool that judges every figure against the specification's limits.
 The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending.
@@ -85,7 +102,8 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
 | `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
-| `make crossings` | block benches at the crossings of the specification's ranges, logged to build/crossings.log |
+| `make -j8 crossings` | block benches at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
+| `make layout` | draws empico_core into build/layout/ with Magic |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -105,4 +123,5 @@ k+1, with the code held at 63 at the top of the range.
 | crossings/ | configuration of the corners outside CI |
 | scripts/ | generators of the netlists' regular parts |
 | tests/ | unit tests of the measurements, and planted faults in tests/faults/ |
-| doc/ | design review, crossings, and notes on design failures in doc/notes/ |
+| layout/ | the Magic script that draws empico_core |
+| doc/ | design review, crossings, notes on design failures in doc/notes/, and plots in doc/plots/ |
