@@ -5,7 +5,7 @@ The sign-off corners pair slow transistors with high passives at 1.71 V and -40 
 transistors with low passives at 1.89 V and 85 C. The specification's ranges allow other
 combinations, so each block bench was also run once at the corners below, outside CI, with
 ``make crossings`` (configuration crossings/empico_crossings.toml). The figures are from the
-schematic, run on 2026-12-24 with the core as committed at that date, one run a bench and
+schematic of the first circuit, before the repairs F1 to F3, one run a bench and
 corner with no mismatch.
 
 .. list-table:: Corners
@@ -141,18 +141,26 @@ The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt
 and ff_hot (``make blocks``). At tt it moves from 0.804 to 0.853 V with supply and by less
 than 0.01 V with temperature, and over the three corners it spans 0.761 to 0.880 V.
 
-Open cases
-----------
+Open cases of the first circuit
+-------------------------------
 
-Dead-state recovery at ff_hot_passives_high
-  The core stays in a balanced state after the upset. doc/notes/dead_state_recovery.rst
-  gives the cause and the attempts, and signoff/pending lists it.
+The results above come from the first circuit's schematic. Its two open cases were mended
+afterwards: the dead state at ff_hot_passives_high by a regenerative recovery (F1 in
+doc/design_review.rst, doc/notes/dead_state_recovery.rst), and the core bench's extra
+hand-offs at ff and 85 C, which came from the bench's upset pfet leaking into iin, by giving
+that pfet its own source (F3).
 
-Hand-off rate of the core bench at ff and 85 C
-  At ff_hot, ff_hot_low_supply and ff_hot_passives_high the core bench, fed by its own pfet
-  mirror, counts 24 to 29% more hand-offs at 0.1 uA than its gain at 1 uA predicts (18
-  against 14.5 at ff_hot_low_supply). The steering switches' drain currents add up to about
-  136 nA while 101 nA enters iin. The whole-circuit linearity bench at ff_hot shows no such
-  excess at 0.1 uA (error 0.09%), and there the steering currents add up to the input
-  current. The source of the extra current in the core bench was not found, and the case is
-  listed in signoff/pending.
+On the extracted core
+---------------------
+
+With the core drawn, ``make -j8 crossings`` was run once on the extracted core, with Rz at
+52.4 um and trim units of 1.35 um. At the two crossings of passives against transistors the
+residual dead time read -1.64 ns (ff_hot_passives_high) and +2.01 ns (ss_cold_passives_low)
+against 0.3 ns, because the drawn wiring lengthens the latch delay, which follows the
+transistors, while Rz C follows the passives. The trim range kept 0.92% at the top
+(ff_hot_passives_high) and 2.54% at the bottom (ss_cold_passives_low) against 3%. Both stand
+in signoff/pending.
+
+Since that run Rz is 46.4 um, the trim units are 1.44 um and the main plates 6.33 um, which
+widens the trim range by about 14% of its span. The crossings have not been run on the
+extracted core since that change, so no figure above is from the core as it now stands.

@@ -147,7 +147,8 @@ row says schematic.
      - det acts through an inverter with a holding pfet, and a stretched pulse resets both
        banks and holds qb low until the banks are discharged (doc/notes/dead_state_recovery.rst).
      - core_handoff from the upset and from eight start states; dead_state_recovery at every
-       corner, dead_state_recovery_mismatch over 8 samples; crossings in doc/crossings.rst
+       corner, dead_state_recovery_mismatch over 8 samples. The crossings have not been run
+       with this bench on the extracted core (doc/crossings.rst).
    * - F2
      - The ramp-side input of each NOR conducts class-A current between the nfet threshold and
        the trip point: 9.8 uA of supply at 0.1 uA and 86 uA with a ramp parked at 0.73 V at
@@ -175,8 +176,8 @@ row says schematic.
      - high
      - No series limiter; the delay that the smaller devices add is cancelled by Rz, and the
        wiring on the latch outputs is kept short (doc/notes/latch_delay_wiring.rst).
-     - core_deadtime at every corner and both passives crossings; residual_dead_time rows in
-       both configurations
+     - core_deadtime at every corner; residual_dead_time rows in both configurations. At the
+       passives crossings the extracted core misses (signoff/pending).
    * - F6
      - The supply budget counted the mirror's replica as 1 uA, where the replica and its bias
        copy draw about 2 uA at 10 uA.
