@@ -30,9 +30,19 @@ trimmed.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and from one run of
-`signoff run signoff/empico.toml` on 2026-12-24, the run that `make test` makes. Mismatch rows
-use 8 fixed-seed samples at tt. The limits are the specification's.
+The table below is from the schematic of the first circuit, before the repairs F1 to F3 and
+before the core was drawn, from one run of `signoff run signoff/empico.toml` on 2026-12-24.
+Mismatch rows use 8 fixed-seed samples at tt. The limits are the specification's. It is kept
+until a complete run on the drawn core replaces it.
+
+The CI run of 2026-12-24 on a clean clone, with the core extracted from its layout (area
+18314 um2), read: gain 0.9975 to 1.0039 MHz/uA, function 0.9946 to 1.0024, drift at most
+6.08%, trim_top at least 17.9% and trim_bottom at least 14.1%, startup at most 1.04 us,
+supply 35.7 uA at 10 uA (tt), residual dead time at most 0.129 ns, dead-state recovery at
+every corner and in all 8 mismatch samples, dark supply at most 52.9 uA. It missed
+reset_at_flip at ff_hot (43.3 nA against 10 nA), and linearity and trim_step did not finish
+within signoff's time-out. A run of the same layout, stopped before its end, put linearity at
+2.78, 3.21 and 2.01% at tt, ss_cold and ff_hot against 2%. signoff/pending lists all three.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
