@@ -10,11 +10,11 @@ alterparam clock_period = 20n
 alterparam code = $&code_found
 alterparam iph = 1u
 reset
-tran 10n 16u 0 2n
-meas tran gain_first when v(fout)=0.9 rise=1 td=4u
-meas tran gain_last when v(fout)=0.9 rise=9 td=4u
+tran 10n 9u 0 2n
+meas tran gain_first when v(fout)=0.9 rise=1 td=3u
+meas tran gain_last when v(fout)=0.9 rise=4 td=3u
 meas tran gain_current avg i(v.xpd.vprobe) from=$&gain_first to=$&gain_last
-let gain = 8 / (gain_last - gain_first) / gain_current * 1e-12
+let gain = 3 / (gain_last - gain_first) / gain_current * 1e-12
 echo "gain_mhz_per_ua = $&gain"
 echo "trim_code = $&code_found"
 .endc

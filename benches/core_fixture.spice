@@ -1,6 +1,9 @@
 * core fixture shared by the core benches; the bench sets iset, code and ramp
 * powered=1 starts with the supply, the input and the code already up and the kick released
 .param powered=0
+
+* trapezoidal integration rang from step to step in the current of the reset switch's copy
+.options method=gear
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}

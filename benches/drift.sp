@@ -17,22 +17,25 @@ set run_vdd_text = "$&run_vdd"
 set run_temp_text = "$&run_temperature"
 alterparam vdd = 1.8
 set search_temp = 27
+* a code either side of the closest moves the held gain, not its drift
+set search_line_only
 .endc
 
 .include benches/search.ctl
 
 .control
 unset search_temp
+unset search_line_only
 alterparam vdd = $run_vdd_text
 alterparam code = $&code_found
 alterparam iph = 1u
 reset
 option temp = $run_temp_text
-tran 10n 16u 0 2n
-meas tran drift_first when v(fout)=0.9 rise=1 td=4u
-meas tran drift_last when v(fout)=0.9 rise=9 td=4u
+tran 10n 9u 0 2n
+meas tran drift_first when v(fout)=0.9 rise=1 td=3u
+meas tran drift_last when v(fout)=0.9 rise=4 td=3u
 meas tran drift_current avg i(v.xpd.vprobe) from=$&drift_first to=$&drift_last
-let gain = 8 / (drift_last - drift_first) / drift_current * 1e-12
+let gain = 3 / (drift_last - drift_first) / drift_current * 1e-12
 let change = 100 * (gain / gain_found - 1)
 let magnitude = abs(change)
 echo "reference_gain_mhz_per_ua = $&gain_found"

@@ -9,7 +9,7 @@ empico linearity from 0.1 to 20 uA with the searched trim code
 .control
 setplot const
 compose currents values 0.1u 0.2u 0.5u 1u 2u 3u 5u 10u 15u 20u
-compose periods values 3 3 4 8 8 8 16 16 16 16
+compose periods values 3 3 4 8 8 8 8 8 8 8
 alterparam code = $&code_found
 echo "" > linearity_points.txt
 
@@ -18,7 +18,12 @@ while index < length(currents)
   let current = currents[index]
   let count = periods[index]
   let nominal = 1 / (current * 1e12)
-  let start = 4u + 1.5 * nominal
+  * the 2 pF input node settles in about 2 pF times 1 V over the current
+  let settle = 1.5u
+  if current > 1u
+    let settle = 1.5u * 1u / current
+  end
+  let start = 2.5u + 1.5 * nominal + settle
   let stop = start + (count + 1.5) * nominal / 0.75
   let step = stop / 4000
   let largest_step = 2n

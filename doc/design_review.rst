@@ -41,8 +41,8 @@ The last column names the bench, row or test of this project that exercises the 
      - Each reset is driven from the far output, gated by the near output low, so it acts only
        on a settled flip. A slow long-channel NOR of q and qb resets both ramps from the dead
        state, and the kick decides the first ramp.
-     - core_handoff bench (hand-off count at 0.1 uA, start from both ramps at vdd);
-       reset_at_flip and dead_state_recovery rows
+     - core_handoff bench (hand-off count at 0.1 uA) and core_recovery bench (start from both
+       ramps at vdd); reset_at_flip and dead_state_recovery rows
    * - R4
      - An RC high-pass kick reaches only RC dV/dt on a 10 us ramp, and an RC long enough to act
        releases past the start-up limit at ff, 85 C, passives high.
@@ -146,9 +146,9 @@ row says schematic.
      - high
      - det acts through an inverter with a holding pfet, and a stretched pulse resets both
        banks and holds qb low until the banks are discharged (doc/notes/dead_state_recovery.rst).
-     - core_handoff from the upset and from eight start states; dead_state_recovery at every
-       corner, dead_state_recovery_mismatch over 8 samples. The crossings have not been run
-       with this bench on the extracted core (doc/crossings.rst).
+     - core_recovery from the upset and from eight start states; dead_state_recovery at every
+       corner, dead_state_recovery_mismatch over 8 samples, and the crossings in
+       doc/crossings.rst.
    * - F2
      - The ramp-side input of each NOR conducts class-A current between the nfet threshold and
        the trip point: 9.8 uA of supply at 0.1 uA and 86 uA with a ramp parked at 0.73 V at
@@ -161,7 +161,7 @@ row says schematic.
      - The core bench's upset pfet leaks 35 to 40 nA into iin at ff and 85 C, so the hand-off
        count runs 24 to 29% high.
      - medium
-     - The upset pfet's source and gate sit at 0 V and vdd outside the upset. The four core
+     - The upset pfet's source and gate sit at 0 V and vdd outside the upset. The core
        benches include one fixture, benches/core_fixture.spice.
      - core_handoff prints handoffs and expected_handoffs at every corner and crossing
    * - F4

@@ -22,17 +22,22 @@ xqbdp2 qbd qbdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * each reset is the AND of its far output high and the near output low, so a reset acts only
 * on a settled flip; a reset on the far output alone undid slow flips in mismatch samples, and
 * one on an inverter of it held both ramps at the latch's metastable point at ss_cold
-xrbuf1n reset1b qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbuf1p reset1b qd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdrv1pa reset1mid reset1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the far output reaches its nor through one short inverter, so that a reset lets go before
+* its steering switch opens; released through the buffered copy, the reset still held its ramp
+* while the steering switch was on and took 8 to 22 fC a half period (more at higher current)
+* the inverters' long nfets bound their current while a ramp parks an output mid-rail, and
+* only slow the reset's assertion
+xqfn qf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqfp qf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqbfn qbf qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqbfp qbf qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv1pa reset1mid qf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrv1pb reset1 qbd reset1mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrv1na reset1 reset1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrv1na reset1 qf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdrv1nb reset1 qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbuf2n reset2b qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbuf2p reset2b qbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdrv2pa reset2mid reset2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrv2pa reset2mid qbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrv2pb reset2 qd reset2mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrv2na reset2 reset2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrv2na reset2 qbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdrv2nb reset2 qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * kick hold on ramp 2
@@ -40,8 +45,8 @@ xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * ramp banks
 * rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
-xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=46.4
-xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=46.4
+xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
 * code 0 at ff, 85 C, 1.89 V, passives high and code 63 at ss, -40 C, 1.71 V, passives low;
 * four units a ramp, interleaved in the layout

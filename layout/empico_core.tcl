@@ -313,11 +313,9 @@ set devices {
     {stretchset pfet_01v8 0.84 0.15 stretch detb vdd}
     {stretchinvp pfet_01v8 0.42 0.15 stretchb stretch vdd}
     {recp pfet_01v8 0.84 0.15 recover stretchb vdd}
-    {rbuf1p pfet_01v8 2 0.15 reset1b qd vdd}
-    {rdrv1pa pfet_01v8 0.84 0.15 reset1mid reset1b vdd}
+    {rdrv1pa pfet_01v8 0.84 0.15 reset1mid qf vdd}
     {rdrv1pb pfet_01v8 0.84 0.15 reset1 qbd reset1mid}
-    {rbuf2p pfet_01v8 2 0.15 reset2b qbd vdd}
-    {rdrv2pa pfet_01v8 0.84 0.15 reset2mid reset2b vdd}
+    {rdrv2pa pfet_01v8 0.84 0.15 reset2mid qbf vdd}
     {rdrv2pb pfet_01v8 0.84 0.15 reset2 qd reset2mid}
     {goto 40.0}
     {steer1 pfet_01v8 1 0.15 ramp1 q iin}
@@ -333,8 +331,12 @@ set devices {
     {detqd nfet_01v8 0.42 0.15 q vss vss}
     {qbdn1 nfet_01v8 0.42 0.5 qbdb qb vss}
     {qbdp1 pfet_01v8 0.42 0.5 qbdb qb vdd}
+    {qbfn nfet_01v8 0.42 0.5 qbf qb vss}
+    {qbfp pfet_01v8 0.84 0.15 qbf qb vdd}
     {qdn nfet_01v8 0.42 0.5 qdb q vss}
     {qdp pfet_01v8 0.42 0.5 qdb q vdd}
+    {qfn nfet_01v8 0.42 0.5 qf q vss}
+    {qfp pfet_01v8 0.84 0.15 qf q vdd}
     {qnq nfet_01v8 1 0.15 q qb vss}
     {qpq pfet_01v8_lvt 1.5 0.35 qmid qb vdd}
     {qpr pfet_01v8_lvt 1.26 0.6 q ramp2 qmid}
@@ -350,17 +352,15 @@ set devices {
     {detinvn nfet_01v8 0.42 0.15 detb det vss}
     {stretchinvn nfet_01v8 0.42 0.15 stretchb stretch vss}
     {recn nfet_01v8 0.42 0.15 recover stretchb vss}
-    {rbuf1n nfet_01v8 0.42 0.5 reset1b qd vss}
-    {rdrv1na nfet_01v8 0.42 0.15 reset1 reset1b vss}
+    {rdrv1na nfet_01v8 0.42 0.15 reset1 qf vss}
     {rdrv1nb nfet_01v8 0.42 0.15 reset1 qbd vss}
-    {rbuf2n nfet_01v8 0.42 0.5 reset2b qbd vss}
-    {rdrv2na nfet_01v8 0.42 0.15 reset2 reset2b vss}
+    {rdrv2na nfet_01v8 0.42 0.15 reset2 qbf vss}
     {rdrv2nb nfet_01v8 0.42 0.15 reset2 qd vss}
 }
 
 # channel order: the ramps and the latch outputs each have a quiet track between them
 set track_order {
-    qmid qbmid qdb qbdb qd qbd recover reset1 reset2 reset1b reset2b reset1mid reset2mid
+    qmid qbmid qdb qbdb qd qbd recover reset1 reset2 qf qbf reset1mid reset2mid
     det detb detupper detlower stretch stretchb
     ramp1 vss q vdd qb iin ramp2 kick qbdummy
 }
@@ -401,7 +401,7 @@ rect m3 36.8 24.0 41.5 25.0
 rect m3 [expr {$last}] 24.0 117.2 25.0
 
 # rz: ramp end up to the core, bank end down to the bank line
-set rz_length 46.4
+set rz_length 42.2
 foreach {ramp x} {1 39.0 2 115.5} {
     box [format %.3fum $x] 35um [format %.3fum $x] 35um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rz$ramp l $rz_length guard 0

@@ -1,0 +1,113 @@
+empico_core recovery from the dead state and from every forced start state
+.param iset=0.1u code=32 ramp=1u force=0 force_at=6u
+.param q_start=0 qb_start=0 ramp_start=0
+.include benches/core_fixture.spice
+
+* upset: for 15 ns both outputs are pulled low while a strong pfet lifts iin, so both ramps
+* charge to the rail through their steering switches and the core is left in the dead state
+* the pfet's source and gate sit at 0 V and vdd outside the upset, so it has no path into iin
+vforce force 0 pwl(0 0 {force_at} 0 {force_at+0.5n} {force*vdd} {force_at+15n} {force*vdd} {force_at+15.5n} 0)
+xforce_q q force 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xforce_qb qb force 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bforce_bar force_bar_source 0 v = v(vdd) - v(force)
+rforce_bar force_bar_source force_bar 1k
+rforce_rail force force_rail 1k
+xforce_iin iin force_bar force_rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start states; zero in every run from the supply ramp, where all nodes start at 0 V
+.ic v(q)={q_start} v(qb)={qb_start} v(xcore.ramp1)={ramp_start} v(xcore.ramp2)={ramp_start}
++ v(xcore.bank1)={ramp_start} v(xcore.bank2)={ramp_start}
+
+.control
+* supply and trip point of ramp 1 at 1 uA, from the last 200 ns before its second flip
+alterparam iset = 1u
+reset
+save q qb vdd xcore.ramp1
+tran 1n 6u
+let qbn = v(qb)/v(vdd)
+meas tran supply_v find v(vdd) at=5.9u
+meas tran trip_flip when qbn=0.5 fall=2 td=2.1u
+let trip_from = trip_flip - 200e-9
+meas tran trip_v max v(xcore.ramp1) from=$&trip_from to=$&trip_flip
+set supply_text = "$&supply_v"
+set trip_text = "$&trip_v"
+
+* dead state at 0.1 uA: upset at 6 us, recovered if q toggles three times once the detector
+* has let go
+alterparam iset = 0.1u
+alterparam force = 1
+reset
+save q qb vdd force xcore.det
+tran 2n 36u
+let qn = v(q)/v(vdd)
+let detn = v(xcore.det)/v(vdd)
+meas tran release when v(force)=0.1 fall=1
+let dead_from = release + 2e-9
+let dead_to = release + 10e-9
+meas tran dead_low_q max v(q) from=$&dead_from to=$&dead_to
+meas tran dead_low_qb max v(qb) from=$&dead_from to=$&dead_to
+meas tran detector_fired when detn=0.5 rise=1 td=$&release
+meas tran detector_cleared when detn=0.5 fall=1 td=$&detector_fired
+let high = qn gt 0.5
+let points = length(high)
+let after = time gt detector_cleared
+let edges = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]
+let edges_after = mean(edges)*(points-1)
+let upset_recovered = edges_after ge 3
+let recovery_us = (detector_cleared - release)*1e6
+let dead_state_v = max(dead_low_q, dead_low_qb)
+set upset_text = "$&upset_recovered"
+set recovery_text = "$&recovery_us"
+set dead_text = "$&dead_state_v"
+
+* start states: each of the four levels of q and qb, with both ramps and banks at the rail
+* and at the trip point and the supply already up, at 1 uA so that each run is short on the
+* extracted core; recovered when q toggles at least three times after 2 us
+alterparam force = 0
+alterparam powered = 1
+alterparam iset = 1u
+setplot const
+let supply = $supply_text
+let trip = $trip_text
+let states_recovered = 0
+let state = 0
+while state < 8
+  let q_level = supply*(floor(state/2) - 2*floor(state/4))
+  let qb_level = supply*(state - 2*floor(state/2))
+  let ramp_level = trip
+  if state >= 4
+    let ramp_level = supply
+  end
+  set q_text = "$&q_level"
+  set qb_text = "$&qb_level"
+  set ramp_text = "$&ramp_level"
+  alterparam q_start = $q_text
+  alterparam qb_start = $qb_text
+  alterparam ramp_start = $ramp_text
+  reset
+  save q
+  tran 1n 4.5u
+  let high = v(q) gt supply/2
+  let points = length(high)
+  let after = time gt 2e-6
+  let edges = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]
+  let state_edges = mean(edges)*(points-1)
+  echo "start state q=$q_text qb=$qb_text ramps=$ramp_text: $&state_edges edges after 2 us"
+  if state_edges ge 3
+    let states_recovered = states_recovered + 1
+  end
+  let state = state + 1
+end
+
+let upset_recovered = $upset_text
+let recovery_us = $recovery_text
+let dead_state_v = $dead_text
+let recovered = upset_recovered and (states_recovered eq 8)
+echo "trip_v = $&trip"
+echo "dead_state_v = $&dead_state_v"
+echo "upset_recovered = $&upset_recovered"
+echo "recovery_us = $&recovery_us"
+echo "states_recovered = $&states_recovered"
+echo "recovered = $&recovered"
+.endc
+.end

@@ -118,10 +118,13 @@ OPEN means that everything that failed is listed in signoff/pending.
 `.ci/run` installs what CI needs and calls `make test`.
 
 Until the calibration logic (empico_cal) and the model exist, the calibration bench takes
-its trim code from a successive-approximation search on the transistors at 27 C and 1.8 V,
-and prints so. Every bench that needs a code runs the same search (benches/search.ctl) at
-1 uA: six bit trials from the MSB and one rounding run that keeps the nearer of codes k and
-k+1, with the code held at 63 at the top of the range.
+its trim code from a search on the transistors at 27 C and 1.8 V, and prints so. Every bench
+that needs a code runs the same search (benches/search.ctl) at 1 uA. The period is linear in
+the ramp capacitance, so 1/gain is a straight line in the code: the gains at codes 32 and 0
+place the line, the code where it meets 1 MHz/uA is simulated next, and the search then steps
+one code at a time until it holds neighbours either side of 1 MHz/uA and keeps the closer. It
+takes four trials at most corners and never more than eight. The drift bench stops after the
+third trial, because a code either side of the closest does not change the drift.
 
 ## Repository
 
