@@ -12,6 +12,9 @@ save fout v.xpd.vprobe#branch
 
 * the 50 MHz clock's edges double the cost of each trial, so the search runs with it held
 alterparam clock_period = 1
+let code_found = 0
+let gain_found = 0
+let last_gain = 0
 let gain_centre = 0
 let gain_zero = 0
 let predicted = 32
@@ -39,6 +42,7 @@ while trials < 8
   meas tran search_current avg i(v.xpd.vprobe) from=$&search_first to=$&search_last
   let search_gain = 3 / (search_last - search_first) / search_current * 1e-12
   echo "search: code $&trial gain $&search_gain MHz/uA"
+  let last_gain = search_gain
   let trials = trials + 1
 
   if search_gain >= 1
@@ -92,6 +96,7 @@ end
 
 * the closer of the two codes either side of 1 MHz/uA; without a bracket after 8 trials, the
 * closer of those seen
+setplot const
 let code_found = above_code
 let gain_found = above_gain
 if above_code < 0
@@ -108,7 +113,7 @@ end
 if bracketed = 0
   if $?search_line_only
     let code_found = trial
-    let gain_found = search_gain
+    let gain_found = last_gain
   else
     echo "search: no code pair either side of 1 MHz/uA after 8 trials"
   end
