@@ -99,9 +99,10 @@ The last column names the bench, row or test of this project that exercises the 
    * - R12
      - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
      - low
-     - Each search is at most eight transients, run with the calibration clock held. The whole
-       sign-off run took 57 CPU minutes, 9 minutes on eight cores, in the CI run of
-       2026-12-24.
+     - Each search is at most eight transients, and four at most corners, run with the
+       calibration clock held. On the extracted core the whole CI run took 294 CPU minutes,
+       47 minutes on eight cores (CI run of 2026-12-24, commit 4159d0f), against 57 CPU
+       minutes on the schematic; the three linearity runs take about 22 minutes each.
      - CI log of the whole run's time
    * - S1
      - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the
@@ -118,9 +119,12 @@ The last column names the bench, row or test of this project that exercises the 
        part, and the 0.1 uA core bench cannot see a 0.65 ns residual.
      - high
      - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
-       both crossings of passives against transistors. The residual is 0.025, 0.053 and
-       0.003 ns at tt, ss_cold and ff_hot (CI run of 2026-12-24), and 0.218 and 0.264 ns
-       at the two crossings (doc/crossings.rst).
+       both crossings of passives against transistors. On the schematic it was 0.025, 0.053
+       and 0.003 ns at tt, ss_cold and ff_hot. On the extracted core, once each reset lets go
+       ahead of its steering switch, it is 0.26, 0.45 and 0.51 ns (CI run of 2026-12-24,
+       commit 4159d0f), because the latch delay now differs more between the corners than
+       Rz C. The row is missed at ss_cold and ff_hot and stands in signoff/pending; the
+       crossings are in doc/crossings.rst.
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst
 
 Review of the first circuit

@@ -24,7 +24,10 @@ Benches that did not finish
   instead of all 64. The linearity points above 1 uA settle for less time, and read 8
   periods where they read 16. Dead-state recovery moved from core_handoff to a bench of its
   own, core_recovery, so the eight mismatch samples no longer repeat the hand-off count and
-  the reset current, and its start states run 4.5 us in place of 8.
+  the reset current, and its start states run 4.5 us in place of 8. The CI run of commit
+  4159d0f then took 47 minutes and 294 CPU minutes, and every bench finished. That is still
+  over the 30 minute aim: each linearity run takes about 22 minutes with the cores loaded,
+  most of it at 10 to 20 uA, where the maximum step is 0.1 to 0.2 ns.
 
 Maximum step of the linearity points
   The points above 1 uA keep a maximum step of 2 ns times 1 uA over the current. At 10 uA a

@@ -14,7 +14,9 @@ Maximum step
 
 Integration method
   Trapezoidal integration stopped with "timestep too small" at 10 uA on the clock edges.
-  The whole-circuit fixture uses Gear integration.
+  The whole-circuit fixture uses Gear integration. The core fixture does too, since the
+  current through the reset switch's copy in core_handoff alternated by 46 nA from step to
+  step under trapezoidal integration at ff_hot (doc/notes/extracted_core_benches.rst).
 
 Calibration clock
   The 50 MHz clock's edges are breakpoints and doubled the CPU time of every transient. The
@@ -23,7 +25,9 @@ Calibration clock
 
 Vectors across runs
   Vectors created after a transient belong to that transient's plot and vanish with the
-  next one. The search keeps its state in the constant plot.
+  next one. The search keeps its state in the constant plot, and creates every vector of it
+  before its first trial: a code first set after the loop was lost, and the first CI run of
+  the line-fit search gave no value for function, drift and linearity.
 
 Temperature of a search
   "option temp" set before "reset" is lost. The drift bench sets it after each reset.

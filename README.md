@@ -30,45 +30,49 @@ trimmed.
 
 ## Results
 
-The table below is from the schematic of the first circuit, before the repairs F1 to F3 and
-before the core was drawn, from one run of `signoff run signoff/empico.toml` on 2026-12-24.
-Mismatch rows use 8 fixed-seed samples at tt. The limits are the specification's. It is kept
-until a complete run on the drawn core replaces it.
-
-The CI run of 2026-12-24 on a clean clone, with the core extracted from its layout (area
-18314 um2), read: gain 0.9975 to 1.0039 MHz/uA, function 0.9946 to 1.0024, drift at most
-6.08%, trim_top at least 17.9% and trim_bottom at least 14.1%, startup at most 1.04 us,
-supply 35.7 uA at 10 uA (tt), residual dead time at most 0.129 ns, dead-state recovery at
-every corner and in all 8 mismatch samples, dark supply at most 52.9 uA. It missed
-reset_at_flip at ff_hot (43.3 nA against 10 nA), and linearity and trim_step did not finish
-within signoff's time-out. A run of the same layout, stopped before its end, put linearity at
-2.78, 3.21 and 2.01% at tt, ss_cold and ff_hot against 2%. signoff/pending lists all three.
+The table is from the CI run of 2026-12-24 (`.ci/run` on a clean clone, commit 4159d0f), in
+which `signoff run signoff/empico.toml` simulated every row with empico_core extracted from its
+layout (area 18314 um2, capacitance only) and the mirror, kick, buffer and standard cells from
+their schematics. signoff words such a row "on the schematic" because those blocks have no
+layout yet. Mismatch rows use 8 fixed-seed samples at tt. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 0.9975 | 0.9965 | 1.0015 |
-| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 0.9976 | 1.0028 | 0.9992 |
-| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9978 to 1.0032 | | |
-| linearity (%), 0.1 to 10 uA | at most 2 | 0.104 | 0.113 | 0.104 |
-| linearity_20ua (%, stretch) | at most 3 | 0.353 | 0.236 | 0.387 |
-| drift (%, worst of 6 supply and temperature points) | at most 10 | 3.52 | 3.04 | 4.29 |
-| trim_top (%) | at least 3 | 23.9 | 9.8 | 43.9 |
-| trim_bottom (%) | at least 3 | 25.5 | 36.9 | 9.5 |
-| trim_step (%) | at most 1.2 | 1.047 | | |
-| startup (us after 1.71 V) | at most 5 | 0.76 | 0.41 | 1.23 |
-| startup_mismatch (us, worst of 8) | at most 5 | 0.92 | | |
-| supply_current (uA at 10 uA input) | at most 80 | 36.6 | | |
+| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 1.0023 | 1.0004 | 0.9989 |
+| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0024 | 0.9934 | 1.0002 |
+| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9953 to 1.0034 | | |
+| linearity (%), 0.1 to 10 uA | at most 2 | 1.30 | 1.75 | 0.98 |
+| linearity_typical (%, stretch) | at most 1 | 1.30 (missed) | | |
+| linearity_20ua (%, stretch) | at most 3 | 38.6 (missed) | 8.7 (missed) | 5.5 (missed) |
+| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.54 | 5.59 | 5.53 |
+| trim_top (%) | at least 3 | 26.2 | 19.4 | 33.6 |
+| trim_bottom (%) | at least 3 | 21.4 | 29.0 | 12.5 |
+| trim_step (%) | at most 1.2 | 1.025 | | |
+| startup (us after 1.71 V) | at most 5 | 1.04 | 0.18 | 1.37 |
+| startup_mismatch (us, worst of 8) | at most 5 | 1.02 | | |
+| supply_current (uA at 10 uA input) | at most 80 | 36.3 | | |
 | agreement (%) | at most 1 | not built | not built | not built |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
-| residual_dead_time (ns, own row) | at most 0.3 | 0.025 | 0.053 | 0.003 |
-| reset_at_flip (nA, own row) | at most 10 | 0.00001 | 0.0000 | 0.0041 |
+| residual_dead_time (ns, own row) | at most 0.3 | 0.26 | 0.45 (missed) | 0.51 (missed) |
+| reset_at_flip (nA, own row) | at most 10 | 0.053 | 0.050 | 0.077 |
 | dead_state_recovery (own row) | 1 | 1 | 1 | 1 |
+| dead_state_recovery_mismatch (own row, 8 samples) | 1 | 1 in every sample | | |
+| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 26.4 | 15.6 | 69.0 |
 
-The logic and flow rows wait for empico_cal, and agreement waits for the model, as
-signoff/pending lists. At tt the search picks code 23, and the untrimmed gain at the centre
-code 32 is 0.93 MHz/uA (0.78 at ss_cold, 1.13 at ff_hot). The crossings outside CI are in
-doc/crossings.rst.
+The supply bench at tt reads 3.5 uA at 0.1 uA input, 6.9 uA at 1 uA and 36.3 uA at 10 uA,
+of which the mirror's branches draw 2.0 uA. In the dark, with both ramps discharged, the core
+draws 1.1 uA at tt (1.0 and 1.3 uA at ss_cold and ff_hot, dark_supply bench). The search picks
+code 26 at tt, 18 at ss_cold and 39 at ff_hot, where the untrimmed gain at code 32 is 0.958,
+0.882 and 1.044 MHz/uA. Above full scale the gain rises: at 15 uA it reads 1.030 to 1.054
+MHz/uA, and at 20 uA 1.079 (ff_hot), 1.152 (ss_cold) and 2.14 at tt, where fout misfires, so
+the 20 uA stretch row is missed at every corner.
+
+signoff/pending lists what is open: the logic, flow and model rows that wait for empico_cal and
+the model, residual_dead_time at ss_cold and ff_hot, and the layout fault, which aims at that
+row. The whole CI run took 2842 s of wall time and 294 CPU minutes on eight cores, over the 30
+minute aim, and its longest runs were the three linearity runs of about 22 minutes each. The
+crossings outside CI are in doc/crossings.rst.
 
 ## Blocks
 
