@@ -180,8 +180,9 @@ row says schematic.
      - high
      - No series limiter; the delay that the smaller devices add is cancelled by Rz, and the
        wiring on the latch outputs is kept short (doc/notes/latch_delay_wiring.rst).
-     - core_deadtime at every corner; residual_dead_time rows in both configurations. At the
-       passives crossings the extracted core misses (signoff/pending).
+     - core_deadtime at every corner; residual_dead_time rows in both configurations. On the
+       extracted core the row is missed at ss_cold, ff_hot and the crossings
+       (signoff/pending, doc/crossings.rst).
    * - F6
      - The supply budget counted the mirror's replica as 1 uA, where the replica and its bias
        copy draw about 2 uA at 10 uA.

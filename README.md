@@ -69,8 +69,9 @@ MHz/uA, and at 20 uA 1.079 (ff_hot), 1.152 (ss_cold) and 2.14 at tt, where fout 
 the 20 uA stretch row is missed at every corner.
 
 signoff/pending lists what is open: the logic, flow and model rows that wait for empico_cal and
-the model, residual_dead_time at ss_cold and ff_hot, and the layout fault, which aims at that
-row. The whole CI run took 2842 s of wall time and 294 CPU minutes on eight cores, over the 30
+the model, residual_dead_time at ss_cold and ff_hot, the layout fault, which aims at that
+row, the residual dead time and the bottom of the trim range at the crossings, and the review
+of the changed core. The whole CI run took 2842 s of wall time and 294 CPU minutes on eight cores, over the 30
 minute aim, and its longest runs were the three linearity runs of about 22 minutes each. The
 crossings outside CI are in doc/crossings.rst.
 
