@@ -34,10 +34,15 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed whole once all are done
 signoff: build
-	@status=0; for config in $(RUN_CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@status=0; pids=""; for config in $(RUN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config --out build/signoff/$$name > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUN_CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending (open items):"; grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -5,13 +5,10 @@ empico_core dead time from the period at 1 uA and 10 uA
 .control
 let cycles = 10
 
-* code search at 1 uA from the centre code: keep each bit while the gain stays at or above 1 MHz/uA
-let code_found = 0
-let bit = 32
-while bit >= 1
-  let trial = code_found + bit
-  set trial_text = "$&trial"
-  alterparam code = $trial_text
+* code search at 1 uA: the period is linear in the trim capacitance, so 1/gain is linear
+* in the code; the line through codes 32 and 0 gives the code that meets 1 MHz/uA
+foreach trial 32 0
+  alterparam code = $trial
   alterparam iset = 1u
   reset
   save q vdd vprobe#branch
@@ -21,15 +18,23 @@ while bit >= 1
   meas tran search_last when qn=0.5 rise=5 td=2.1u
   meas tran search_current avg i(vprobe) from=search_first to=search_last
   let search_gain = 3e-12/((search_last - search_first)*search_current)
-  echo "search: code $&trial gain $&search_gain MHz/uA"
-  if trial = 32
+  echo "search: code $trial gain $&search_gain MHz/uA"
+  if $trial = 32
     set centre_gain_text = "$&search_gain"
+  else
+    set zero_gain_text = "$&search_gain"
   end
-  if search_gain >= 1
-    let code_found = trial
-  end
-  let bit = floor(bit/2)
 end
+let centre_gain = $centre_gain_text
+let zero_gain = $zero_gain_text
+let code_found = floor(32*(1 - 1/zero_gain)/(1/centre_gain - 1/zero_gain) + 0.5)
+if code_found < 0
+  let code_found = 0
+end
+if code_found > 63
+  let code_found = 63
+end
+echo "search: line through codes 0 and 32 meets 1 MHz/uA at code $&code_found"
 set code_text = "$&code_found"
 
 * 10 uA, then 1 uA, each from the supply ramp at the code found

@@ -53,9 +53,14 @@ combinations, so each block bench was also run once at the corners below, outsid
 Results
 -------
 
-The figures are from one run of ``make -j8 crossings`` on 2026-12-24 at commit c97bac8, with
-empico_core extracted from its layout (Rz 42.2 um, trim units 1.44 um, main plates 6.33 um)
-and the other blocks from their schematics, one run a bench and corner with no mismatch.
+The trip point, mirror ratio, first edge, recovery and dark supply columns are from one run of
+``make -j8 crossings`` on 2026-12-24 at commit c97bac8, with empico_core extracted from its
+layout when Rz was 42.2 um of poly alone and the main plates 6.33 um; they were not rerun after
+Rz gained its transistors. The residual dead time, code and trim range columns are from
+``signoff sim crossings/empico_crossings.toml`` of core_deadtime and trim_range at each
+crossing on the tree of 2026-12-25 that became the commit giving Rz its transistors (four
+nfets 2.22/0.5, four lvt pfets 1/0.5, 49 um of poly, main plates 5.65 um). Every run has
+empico_core extracted from its layout, the other blocks from their schematics, and no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -72,78 +77,80 @@ and the other blocks from their schematics, one run a bench and corner with no m
    * - sf
      - 0.756
      - 0.019
-     - -0.26
-     - 39
-     - 39.0, 13.7
+     - 0.17
+     - 35
+     - 34.6, 15.3
      - 0.38
      - yes
      - 23.7
    * - fs
      - 0.905
      - 0.026
-     - -0.25
-     - 15
-     - 16.1, 27.4
+     - -0.10
+     - 11
+     - 10.5, 29.5
      - 0.78
      - yes
      - 31.4
    * - ss_hot
      - 0.810
      - 0.091
-     - **0.37**
-     - 28
-     - 28.6, 19.4
+     - 0.29
+     - 25
+     - 23.4, 21.4
      - 0.79
      - yes
      - 17.8
    * - ff_hot_low_supply
      - 0.813
      - 0.064
-     - **-0.55**
-     - 53
-     - 44.9, 5.1
+     - -0.297
+     - 44
+     - 35.7, 9.1
      - 0.79
      - yes
      - 46.3
    * - ss_cold_high_supply
      - 0.845
      - 0.046
-     - 0.21
-     - 9
-     - 11.4, 34.0
+     - **0.50**
+     - 8
+     - 9.3, 34.7
      - 0.28
      - yes
      - 22.4
    * - ff_hot_passives_high
      - 0.882
      - 0.026
-     - **-1.99**
-     - 7
-     - 8.3, 36.3
+     - **-1.19**
+     - 5
+     - 5.7, 37.2
      - 0.46
      - yes
      - 69.0
    * - ss_cold_passives_low
      - 0.779
      - 0.074
-     - **2.01**
-     - 57
-     - 46.8, **2.6**
+     - **1.21**
+     - 48
+     - 39.0, 6.1
      - 0.47
      - yes
      - 16.7
 
-The core leaves the dead state and every forced start state at every crossing, the hand-off
-count at 0.1 uA matches the count that the 1 uA gain predicts to within one hand-off, the
-reset current of the charging ramp up to the flip stays below 0.08 nA, and the dark supply
-stays at or below 69 uA. The mirror keeps its ratio within 0.1%.
+In the run at commit c97bac8 the core left the dead state and every forced start state at
+every crossing, the hand-off count at 0.1 uA matched the count that the 1 uA gain predicts to
+within one hand-off, the reset current of the charging ramp up to the flip stayed below
+0.08 nA, and the dark supply stayed at or below 69 uA. The mirror kept its ratio within 0.1%.
+These benches were not rerun at the crossings after Rz gained its transistors.
 
-Two limits are missed, and both stand in signoff/pending. The residual dead time is -1.99 ns
-at ff_hot_passives_high and +2.01 ns at ss_cold_passives_low against 0.3 ns, because the latch
-delay follows the transistors while Rz C follows the passives; it is also 0.37 ns at ss_hot
-and -0.55 ns at ff_hot_low_supply. The trim range keeps only 2.6% at the bottom at
-ss_cold_passives_low against 3%, where code 63 is the largest capacitance and the trip point
-is low.
+One limit is missed, and it stands in signoff/pending. The residual dead time is -1.19 ns at
+ff_hot_passives_high, +1.21 ns at ss_cold_passives_low and +0.50 ns at ss_cold_high_supply
+against 0.3 ns: the poly part of Rz and the main plates follow the passives while the latch
+delay follows the transistors, and the nfet in Rz, its gate at vdd, follows the supply
+(doc/notes/residual_dead_time.rst). It is within 0.3 ns at sf, fs, ss_hot and
+ff_hot_low_supply, the last two by less than 0.01 ns. The trim range keeps at least 5.7% at
+both ends at every crossing.
 
 The kick holds ramp 2 and sets q high while the supply rises. With the 10 us ramp of the
 corners above it releases 1.2 to 3.2 us before the supply reaches 1.71 V. With the supply

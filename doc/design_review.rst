@@ -20,8 +20,8 @@ The last column names the bench, row or test of this project that exercises the 
        linearity error at 0.1 uA against a least-squares line through the origin. The
        linearity figure was not defined.
      - high
-     - A res_high_po Rz in series with each ramp bank cancels the dead time (residual within
-       0.3 ns). The figure is the largest relative error against a least-squares line through
+     - An Rz in series with each ramp bank cancels the dead time (residual within 0.3 ns);
+       it is res_high_po in series with an nfet and an lvt pfet in triode. The figure is the largest relative error against a least-squares line through
        the origin at 0.1, 0.2, 0.5, 1, 2, 3, 5 and 10 uA. The mirror ratio change is budgeted
        at 0.3%.
      - linearity row at every corner; core_deadtime bench; unit tests of the fit
@@ -58,7 +58,7 @@ The last column names the bench, row or test of this project that exercises the 
      - The arrays are repeated 1.5 um unit MIMs, so each bit scales with the kit's formula
        at both cap corners like the unit itself. The typical corner is centred near code 23.
      - trim_top and trim_bottom rows; trim_step row at tt; trim_range at every crossing
-       (doc/crossings.rst), where the ends keep 3.7% and 3.6% to spare
+       (doc/crossings.rst), where the tightest ends read 5.71% and 6.08% against 3%
    * - R6
      - A search at 5 uA with the rows read at 1 uA adds the dead-time offset to the gain error.
      - medium
@@ -120,11 +120,14 @@ The last column names the bench, row or test of this project that exercises the 
      - high
      - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
        both crossings of passives against transistors. On the schematic it was 0.025, 0.053
-       and 0.003 ns at tt, ss_cold and ff_hot. On the extracted core, once each reset lets go
-       ahead of its steering switch, it is 0.26, 0.45 and 0.51 ns (CI run of 2026-12-24,
-       commit 4159d0f), because the latch delay now differs more between the corners than
-       Rz C. The row is missed at ss_cold and ff_hot and stands in signoff/pending; the
-       crossings are in doc/crossings.rst.
+       and 0.003 ns at tt, ss_cold and ff_hot. On the extracted core, once each reset let go
+       ahead of its steering switch, it read 0.26, 0.45 and 0.51 ns (CI run of 2026-12-24,
+       commit 4159d0f), because the latch delay differed more between the corners than the
+       poly Rz C. Part of Rz is now an nfet and an lvt pfet in triode, which follow the
+       transistor corners as the latch delay does (doc/notes/residual_dead_time.rst); the row
+       is met at the three corners, and at the crossings it still misses at
+       ss_cold_high_supply and at both crossings of passives against transistors
+       (signoff/pending, doc/crossings.rst).
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst
 
 Review of the first circuit
@@ -180,8 +183,8 @@ row says schematic.
      - high
      - No series limiter; the delay that the smaller devices add is cancelled by Rz, and the
        wiring on the latch outputs is kept short (doc/notes/latch_delay_wiring.rst).
-     - core_deadtime at every corner; residual_dead_time rows in both configurations. On the
-       extracted core the row is missed at ss_cold, ff_hot and the crossings
+     - core_deadtime at every corner; the residual_dead_time row in signoff/empico_core.toml,
+       on the extracted core. It is met at the three corners and missed at three crossings
        (signoff/pending, doc/crossings.rst).
    * - F6
      - The supply budget counted the mirror's replica as 1 uA, where the replica and its bias

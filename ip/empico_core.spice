@@ -45,19 +45,46 @@ xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * ramp banks
 * rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
-xrz1 ramp1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrz2 ramp2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* part of rz is a pair of transistors in triode, whose resistance near the trip point follows
+* the transistor corner as the latch delay does; with poly alone the residual went from -0.5 ns
+* at ff_hot to +0.5 ns at ss_cold, and a poly-only rz can only sit between the two
+* nfets: four 2.22/0.5 a ramp, gate at vdd, set how far rz follows the nfet corner; wider moves
+* ss_cold up against tt and ff_hot; l 0.5 for a triode resistance that short-channel spread
+* leaves alone
+* pfets: four lvt 1/0.5 a ramp, gate at vss, bring in the pfet corner, which the latch delay
+* follows as much as the nfet's; with the nfets alone the residual read +0.55 ns at sf and
+* -0.90 ns at fs; lvt because a standard pfet at the trip point is nearly off
+* poly 1.41/49 sets the rest; longer moves every corner down (doc/notes/residual_dead_time.rst)
+xrzn1_0 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzn1_1 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzn1_2 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzn1_3 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzp1_0 ramp1 vss rzmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzp1_1 ramp1 vss rzmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzp1_2 ramp1 vss rzmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzp1_3 ramp1 vss rzmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzn2_0 ramp2 vdd rzmid2 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzn2_1 ramp2 vdd rzmid2 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzn2_2 ramp2 vdd rzmid2 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzn2_3 ramp2 vdd rzmid2 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xrzp2_0 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzp2_1 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzp2_2 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzp2_3 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrz1 rzmid1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=49
+xrz2 rzmid2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=49
 * main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
 * code 0 at ff, 85 C, 1.89 V, passives high and code 63 at ss, -40 C, 1.71 V, passives low;
+* 5.65 a side, down from 6.33, pays back what rz's transistors add to each ramp;
 * four units a ramp, interleaved in the layout
-xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
-xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain1_3 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xcmain2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 
 * begin generated trim arrays (scripts/trim_array.py), do not edit by hand
 * ramp 1 trim array

@@ -318,6 +318,14 @@ set devices {
     {rdrv2pa pfet_01v8 0.84 0.15 reset2mid qbf vdd}
     {rdrv2pb pfet_01v8 0.84 0.15 reset2 qd reset2mid}
     {goto 40.0}
+    {rzn1_0 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
+    {rzn1_1 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
+    {rzn1_2 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
+    {rzn1_3 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
+    {rzp1_0 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
+    {rzp1_1 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
+    {rzp1_2 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
+    {rzp1_3 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
     {steer1 pfet_01v8 1 0.15 ramp1 q iin}
     {reset1 nfet_01v8 0.42 0.15 ramp1 reset1 vss}
     {detr1 nfet_01v8 0.42 0.5 ramp1 recover vss}
@@ -345,6 +353,14 @@ set devices {
     {detr2 nfet_01v8 0.42 0.5 ramp2 recover vss}
     {reset2 nfet_01v8 0.42 0.15 ramp2 reset2 vss}
     {hold nfet_01v8 1 0.5 ramp2 kick vss}
+    {rzn2_0 nfet_01v8 2.22 0.5 ramp2 vdd rzmid2}
+    {rzn2_1 nfet_01v8 2.22 0.5 ramp2 vdd rzmid2}
+    {rzn2_2 nfet_01v8 2.22 0.5 ramp2 vdd rzmid2}
+    {rzn2_3 nfet_01v8 2.22 0.5 ramp2 vdd rzmid2}
+    {rzp2_0 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
+    {rzp2_1 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
+    {rzp2_2 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
+    {rzp2_3 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
     {qdbn nfet_01v8 0.42 0.15 qd qdb vss}
     {qdbp pfet_01v8 0.84 0.15 qd qdb vdd}
     {qbdn2 nfet_01v8 0.42 0.15 qbd qbdb vss}
@@ -361,7 +377,7 @@ set devices {
 # channel order: the ramps and the latch outputs each have a quiet track between them
 set track_order {
     qmid qbmid qdb qbdb qd qbd recover reset1 reset2 qf qbf reset1mid reset2mid
-    det detb detupper detlower stretch stretchb
+    det detb detupper detlower stretch stretchb rzmid1 rzmid2
     ramp1 vss q vdd qb iin ramp2 kick qbdummy
 }
 
@@ -383,7 +399,7 @@ set stubs {}
 
 set array1 [trim_array 1 0 0 1 31.0]
 set array2 [trim_array 2 154.0 0 -1 123.0]
-set main [main_row 41.5 20.0 6.33 9.0]
+set main [main_row 41.5 20.0 5.65 9.0]
 lassign $main first_one below last above
 
 # banks: bank 1 below everything on the left, bank 2 on the right
@@ -400,8 +416,8 @@ foreach array [list $array1 $array2] {
 rect m3 36.8 24.0 41.5 25.0
 rect m3 [expr {$last}] 24.0 117.2 25.0
 
-# rz: ramp end up to the core, bank end down to the bank line
-set rz_length 42.2
+# rz: top end up to its nfets in the core, bank end down to the bank line
+set rz_length 49
 foreach {ramp x} {1 39.0 2 115.5} {
     box [format %.3fum $x] 35um [format %.3fum $x] 35um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rz$ramp l $rz_length guard 0
@@ -413,13 +429,13 @@ foreach {ramp x} {1 39.0 2 115.5} {
     select clear
     set pad [expr {$rz_length/2.0 + 1.05}]
     via1 $x [expr {35.0 + $pad}]
-    drop ramp$ramp $x [expr {35.0 + $pad}]
+    drop rzmid$ramp $x [expr {35.0 + $pad}]
     via1 $x [expr {35.0 - $pad}]
     via2 $x [expr {35.0 - $pad}]
     via3 $x [expr {35.0 - $pad}]
     rect m3 [expr {$x-0.2}] [expr {35.0 - $pad - 0.35}] [expr {$x+0.2}] [expr {35.0 - $pad + 0.35}]
     rect m4 [expr {$x-0.4}] -4.0 [expr {$x+0.4}] [expr {35.0 - $pad}]
-    name_net ramp$ramp metal1 $x [expr {35.0 + $pad}]
+    name_net rzmid$ramp metal1 $x [expr {35.0 + $pad}]
 }
 
 # vss buses up to the core, trim buses down to one metal2 line a bit below both arrays
@@ -443,12 +459,17 @@ for {set bit 0} {$bit < 6} {incr bit} {
 
 # transistor rows and the channel between them
 set nfet_edge [expr {[lindex $array1 2] + 2.0 + 5.0}]
-set tracks 21
+set tracks 23
 set pfet_edge [expr {$nfet_edge + 0.8 + 0.8*$tracks + 0.4}]
 set row_end [place_devices $devices $nfet_edge $pfet_edge 1.0 {{30.5 37.5} {38.3 39.7} {114.8 116.2} {116.5 123.5}}]
 
 # taps and wells
-set ptap_y [expr {$nfet_edge - 1.0 - 2.6}]
+# the tap row sits 1 um below the widest nfet's far gate pad
+set widest_nfet 0
+foreach device $devices {
+    if {[lindex $device 1] eq "nfet_01v8"} { set widest_nfet [expr {max($widest_nfet, [lindex $device 2])}] }
+}
+set ptap_y [expr {$nfet_edge - 2.35 - $widest_nfet}]
 tap_row p 0.0 $row_end $ptap_y
 via1 0.4 [expr {$ptap_y + 0.25}]
 drop vss 0.4 [expr {$ptap_y + 0.25}]

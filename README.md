@@ -8,8 +8,9 @@ and -40 to 85 C.
 The input current charges two equal MIM ramp capacitors in turn. Each ramp ends when it
 crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that ramp and
 steers the current to the other one, so the core needs no comparator and no reference. A
-res_high_po resistor Rz in series with each ramp bank makes the latch see the ramp early by
-Rz·C, which cancels the latch's dead time. A 6-bit binary array of unit MIMs on each ramp
+resistor Rz in series with each ramp bank makes the latch see the ramp early by Rz·C, which
+cancels the latch's dead time; it is res_high_po in series with an nfet and an lvt pfet in
+triode, so that it follows the transistor corners as the dead time does. A 6-bit binary array of unit MIMs on each ramp
 node trims the capacitance, and the trim code is a pin. The design follows the twin-capacitor
 converter of D. Imbrea, "Linear Current-to-Frequency Converter with Wide Output Range"
 (section 2), with the threshold given real overdrive, the dead time cancelled and the gain
@@ -115,7 +116,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
-| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each logged to build/signoff_NAME.log and printed when all are done), then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
 | `make -j8 crossings` | block benches at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
@@ -130,6 +131,9 @@ place the line, the code where it meets 1 MHz/uA is simulated next, and the sear
 one code at a time until it holds neighbours either side of 1 MHz/uA and keeps the closer. It
 takes four trials at most corners and never more than eight. The drift bench stops after the
 third trial, because a code either side of the closest does not change the drift.
+The core's dead-time bench (benches/core_deadtime.sp) runs the core alone and takes the code
+where the line through codes 32 and 0 meets 1 MHz/uA, after two trials, with no steps after
+them.
 
 ## Repository
 
