@@ -34,15 +34,12 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed whole once all are done
+# the configurations run one after the other: side by side, each at full width, they overload
+# the cores and the linearity runs pass signoff's 30 minute time-out (doc/notes/ci_time.rst)
 signoff: build
-	@status=0; pids=""; for config in $(RUN_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config --out build/signoff/$$name > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(RUN_CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
-	exit $$status
+	@status=0; for config in $(RUN_CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending (open items):"; grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -116,7 +116,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
-| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/ side by side (each logged to build/signoff_NAME.log and printed when all are done), then prints signoff/pending |
+| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
 | `make -j8 crossings` | block benches at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
