@@ -58,7 +58,7 @@ The trip point, mirror ratio, first edge, recovery and dark supply columns are f
 layout when Rz was 42.2 um of poly alone and the main plates 6.33 um; they were not rerun after
 Rz gained its transistors. The residual dead time, code and trim range columns are from
 ``signoff sim crossings/empico_crossings.toml`` of core_deadtime and trim_range at each
-crossing on the tree of 2026-12-25 that became the commit giving Rz its transistors (four
+crossing at commit 144d70c (2026-12-25), which gave Rz its transistors (four
 nfets 2.22/0.5, four lvt pfets 1/0.5, 49 um of poly, main plates 5.65 um). Every run has
 empico_core extracted from its layout, the other blocks from their schematics, and no mismatch.
 

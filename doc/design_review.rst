@@ -100,9 +100,10 @@ The last column names the bench, row or test of this project that exercises the 
      - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
      - low
      - Each search is at most eight transients, and four at most corners, run with the
-       calibration clock held. On the extracted core the whole CI run took 294 CPU minutes,
-       47 minutes on eight cores (CI run of 2026-12-24, commit 4159d0f), against 57 CPU
-       minutes on the schematic; the three linearity runs take about 22 minutes each.
+       calibration clock held. On the extracted core the whole CI run took 342 CPU minutes,
+       51 minutes on eight cores (CI run of 2026-12-25, commit 39c5e8f), against 57 CPU
+       minutes on the schematic; the three linearity runs take 27.7 to 28.5 minutes each,
+       close to signoff's 30 minute time-out (signoff/pending, ci_time).
      - CI log of the whole run's time
    * - S1
      - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the

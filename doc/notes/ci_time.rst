@@ -20,7 +20,9 @@ configurations one after the other, they took about 22 minutes each.
 Fix
 ---
 
-``make signoff`` runs the configurations one after the other again. The CI run needs about
-380 CPU minutes, so on eight cores it stays near 50 minutes of wall time, over the 30 minute
-aim; the largest share is the three linearity runs and the conversion, drift and recovery
-runs (signoff/pending has no row for CI time; the aim is reported in the README).
+``make signoff`` runs the configurations one after the other again. In the CI run at commit
+39c5e8f (2026-12-25) the whole run took 3072 s of wall time and 342 CPU minutes, and ended
+green; the three linearity runs ended 27.7 to 28.5 minutes after they started, so the margin
+to signoff's time-out is under two and a half minutes. The run stays over the specification's
+30 minute aim, and stands in signoff/pending as ci_time. The specification puts full
+linearity records on the model, which is not built yet.

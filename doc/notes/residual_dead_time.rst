@@ -72,8 +72,8 @@ trim range between its two tightest ends. Near the trip point the pair's triode 
 follows both transistor corners as the latch delay does, so the sum follows transistors and
 passives in part each.
 
-Drawn and extracted (signoff run signoff/empico_core.toml on the working tree of
-2026-12-25 that became the commit adding this note, which ended SIGNOFF PASS), the residual
+Drawn and extracted (signoff run signoff/empico_core.toml at commit
+144d70c, which ended SIGNOFF PASS, and again in the CI run at 39c5e8f), the residual
 reads +0.138, -0.140 and -0.009 ns at tt, ss_cold and ff_hot, at codes 22, 16 and 30, against
 0.3 ns, and the planted layout fault (both Rz 20 um short) fails the row. At the crossings
 (signoff sim of crossings/empico_crossings.toml, same tree) it reads +0.17 ns at sf, -0.10 ns

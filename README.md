@@ -31,50 +31,51 @@ trimmed.
 
 ## Results
 
-The table is from the CI run of 2026-12-24 (`.ci/run` on a clean clone, commit 4159d0f), in
+The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone, commit 39c5e8f), in
 which `signoff run signoff/empico.toml` simulated every row with empico_core extracted from its
-layout (area 18314 um2, capacitance only) and the mirror, kick, buffer and standard cells from
-their schematics. signoff words such a row "on the schematic" because those blocks have no
-layout yet. Mismatch rows use 8 fixed-seed samples at tt. The limits are the specification's.
+layout (area 18562 um2, capacitance only) and the mirror, kick, buffer and standard cells from
+their schematics; the residual_dead_time row comes from `signoff run signoff/empico_core.toml`
+in the same CI run, on the core alone, extracted. signoff words a whole-circuit row "on the
+schematic" because the other blocks have no layout yet. Mismatch rows use 8 fixed-seed samples
+at tt. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 1.0023 | 1.0004 | 0.9989 |
-| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0024 | 0.9934 | 1.0002 |
-| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9953 to 1.0034 | | |
-| linearity (%), 0.1 to 10 uA | at most 2 | 1.30 | 1.75 | 0.98 |
-| linearity_typical (%, stretch) | at most 1 | 1.30 (missed) | | |
-| linearity_20ua (%, stretch) | at most 3 | 38.6 (missed) | 8.7 (missed) | 5.5 (missed) |
-| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.54 | 5.59 | 5.53 |
-| trim_top (%) | at least 3 | 26.2 | 19.4 | 33.6 |
-| trim_bottom (%) | at least 3 | 21.4 | 29.0 | 12.5 |
-| trim_step (%) | at most 1.2 | 1.025 | | |
-| startup (us after 1.71 V) | at most 5 | 1.04 | 0.18 | 1.37 |
-| startup_mismatch (us, worst of 8) | at most 5 | 1.02 | | |
-| supply_current (uA at 10 uA input) | at most 80 | 36.3 | | |
+| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 1.0019 | 1.0040 | 0.9984 |
+| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0012 | 1.0011 | 0.9970 |
+| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9974 to 1.0024 | | |
+| linearity (%), 0.1 to 10 uA | at most 2 | 0.81 | 1.81 | 0.49 |
+| linearity_typical (%, stretch) | at most 1 | 0.81 | | |
+| linearity_20ua (%, stretch) | at most 3 | 6.93 (missed) | 12.97 (missed) | 3.72 (missed) |
+| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.78 | 5.99 | 5.91 |
+| trim_top (%) | at least 3 | 21.3 | 17.7 | 25.0 |
+| trim_bottom (%) | at least 3 | 23.2 | 29.4 | 16.3 |
+| trim_step (%) | at most 1.2 | 0.945 | | |
+| startup (us after 1.71 V) | at most 5 | 0.63 | 0.19 | 1.15 |
+| startup_mismatch (us, worst of 8) | at most 5 | 1.07 | | |
+| supply_current (uA at 10 uA input) | at most 80 | 36.0 | | |
 | agreement (%) | at most 1 | not built | not built | not built |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
-| residual_dead_time (ns, own row) | at most 0.3 | 0.26 | 0.45 (missed) | 0.51 (missed) |
-| reset_at_flip (nA, own row) | at most 10 | 0.053 | 0.050 | 0.077 |
+| residual_dead_time (ns, own row, signoff/empico_core.toml, magnitude) | at most 0.3 | 0.138 | 0.140 | 0.009 |
+| reset_at_flip (nA, own row) | at most 10 | 0.051 | 0.050 | 0.086 |
 | dead_state_recovery (own row) | 1 | 1 | 1 | 1 |
 | dead_state_recovery_mismatch (own row, 8 samples) | 1 | 1 in every sample | | |
-| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 26.4 | 15.6 | 69.0 |
+| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 27.1 | 17.3 | 69.1 |
 
-The supply bench at tt reads 3.5 uA at 0.1 uA input, 6.9 uA at 1 uA and 36.3 uA at 10 uA,
+The supply bench at tt reads 3.5 uA at 0.1 uA input, 7.0 uA at 1 uA and 36.0 uA at 10 uA,
 of which the mirror's branches draw 2.0 uA. In the dark, with both ramps discharged, the core
-draws 1.1 uA at tt (1.0 and 1.3 uA at ss_cold and ff_hot, dark_supply bench). The search picks
-code 26 at tt, 18 at ss_cold and 39 at ff_hot, where the untrimmed gain at code 32 is 0.958,
-0.882 and 1.044 MHz/uA. Above full scale the gain rises: at 15 uA it reads 1.030 to 1.054
-MHz/uA, and at 20 uA 1.079 (ff_hot), 1.152 (ss_cold) and 2.14 at tt, where fout misfires, so
-the 20 uA stretch row is missed at every corner.
+draws 1.4 uA at tt (1.3 and 1.6 uA at ss_cold and ff_hot, dark_supply bench). The search picks
+code 22 at tt, 16 at ss_cold and 31 at ff_hot, where the untrimmed gain at code 32 is 0.929,
+0.873 and 0.991 MHz/uA. Above full scale the gain rises: at 15 uA it reads 1.017 (ff_hot),
+1.042 (tt) and 1.080 (ss_cold) MHz/uA, and at 20 uA 1.053, 1.111 and 1.215, so the 20 uA
+stretch row is missed at every corner.
 
 signoff/pending lists what is open: the logic, flow and model rows that wait for empico_cal and
-the model, residual_dead_time at ss_cold and ff_hot, the layout fault, which aims at that
-row, the residual dead time and the bottom of the trim range at the crossings, and the review
-of the changed core. The whole CI run took 2842 s of wall time and 294 CPU minutes on eight cores, over the 30
-minute aim, and its longest runs were the three linearity runs of about 22 minutes each. The
-crossings outside CI are in doc/crossings.rst.
+the model, the residual dead time at three crossings, the review of the changed core, and the
+CI time. The whole CI run took 3072 s (51 minutes) of wall time and 342 CPU minutes on eight cores, over
+the 30 minute aim; its longest runs, the three linearity runs, ended 27.7 to 28.5 minutes after
+they started, close to signoff's 30 minute time-out (doc/notes/ci_time.rst). The crossings outside CI are in doc/crossings.rst.
 
 ## Blocks
 
