@@ -53,14 +53,14 @@ combinations, so each block bench was also run once at the corners below, outsid
 Results
 -------
 
-The trip point, mirror ratio, first edge, recovery and dark supply columns are from one run of
-``make -j8 crossings`` on 2026-12-24 at commit c97bac8, with empico_core extracted from its
-layout when Rz was 42.2 um of poly alone and the main plates 6.33 um; they were not rerun after
-Rz gained its transistors. The residual dead time, code and trim range columns are from
-``signoff sim crossings/empico_crossings.toml`` of core_deadtime and trim_range at each
-crossing at commit 144d70c (2026-12-25), which gave Rz its transistors (four
-nfets 2.22/0.5, four lvt pfets 1/0.5, 49 um of poly, main plates 5.65 um). Every run has
-empico_core extracted from its layout, the other blocks from their schematics, and no mismatch.
+Every column is from commit 144d70c (2026-12-25), which gave Rz its transistors (four nfets
+2.22/0.5, four lvt pfets 1/0.5, 49 um of poly, main plates 5.65 um): the residual dead time,
+code and trim range columns from ``signoff sim crossings/empico_crossings.toml`` of
+core_deadtime and trim_range at each crossing, and the others from ``make -j8`` of the
+remaining crossing runs of ``make crossings`` (trip_point, mirror_ratio, core_handoff,
+core_recovery, dark_supply and kick_ramps at each crossing, and kick_ramps at the three supply
+ramps). Every run has empico_core extracted from its layout, the other blocks from their
+schematics, and no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -80,36 +80,36 @@ empico_core extracted from its layout, the other blocks from their schematics, a
      - 0.17
      - 35
      - 34.6, 15.3
-     - 0.38
+     - 0.41
      - yes
-     - 23.7
+     - 24.0
    * - fs
      - 0.905
      - 0.026
      - -0.10
      - 11
      - 10.5, 29.5
-     - 0.78
+     - 0.03
      - yes
      - 31.4
    * - ss_hot
-     - 0.810
+     - 0.811
      - 0.091
      - 0.29
      - 25
      - 23.4, 21.4
-     - 0.79
+     - 0.86
      - yes
-     - 17.8
+     - 17.7
    * - ff_hot_low_supply
      - 0.813
      - 0.064
      - -0.297
      - 44
      - 35.7, 9.1
-     - 0.79
+     - 0.13
      - yes
-     - 46.3
+     - 46.4
    * - ss_cold_high_supply
      - 0.845
      - 0.046
@@ -118,31 +118,30 @@ empico_core extracted from its layout, the other blocks from their schematics, a
      - 9.3, 34.7
      - 0.28
      - yes
-     - 22.4
+     - 22.2
    * - ff_hot_passives_high
-     - 0.882
+     - 0.883
      - 0.026
      - **-1.19**
      - 5
      - 5.7, 37.2
-     - 0.46
+     - 0.48
      - yes
-     - 69.0
+     - 69.1
    * - ss_cold_passives_low
-     - 0.779
+     - 0.780
      - 0.074
      - **1.21**
      - 48
      - 39.0, 6.1
-     - 0.47
+     - 0.56
      - yes
-     - 16.7
+     - 16.0
 
-In the run at commit c97bac8 the core left the dead state and every forced start state at
-every crossing, the hand-off count at 0.1 uA matched the count that the 1 uA gain predicts to
-within one hand-off, the reset current of the charging ramp up to the flip stayed below
-0.08 nA, and the dark supply stayed at or below 69 uA. The mirror kept its ratio within 0.1%.
-These benches were not rerun at the crossings after Rz gained its transistors.
+The core leaves the dead state and every forced start state at every crossing, the hand-off
+count at 0.1 uA matches the count that the 1 uA gain predicts to within one hand-off, the
+reset current of the charging ramp up to the flip stays below 0.09 nA, and the dark supply
+stays at or below 69.1 uA. The mirror keeps its ratio within 0.1%.
 
 One limit is missed, and it stands in signoff/pending. The residual dead time is -1.19 ns at
 ff_hot_passives_high, +1.21 ns at ss_cold_passives_low and +0.50 ns at ss_cold_high_supply
@@ -154,9 +153,10 @@ both ends at every crossing.
 
 The kick holds ramp 2 and sets q high while the supply rises. With the 10 us ramp of the
 corners above it releases 1.2 to 3.2 us before the supply reaches 1.71 V. With the supply
-ramps at tt it releases 0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.57 us
-after it), and 22 us and 226 us before the instant for 100 us and 1 ms ramps (first edges
-0.66 us and 0.90 us after it).
+ramps at tt it releases 0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.60 us
+after it) and 22 us before the instant for a 100 us ramp (first edge 0.16 us after it). For the
+1 ms ramp the figures are still those of commit c97bac8, 226 us before the instant and a first
+edge 0.90 us after it; its run at 144d70c had not finished when this page was written.
 
 The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt, ss_cold
 and ff_hot (``make blocks``) on the schematic of the first circuit. At tt it moved from 0.804
