@@ -154,9 +154,8 @@ both ends at every crossing.
 The kick holds ramp 2 and sets q high while the supply rises. With the 10 us ramp of the
 corners above it releases 1.2 to 3.2 us before the supply reaches 1.71 V. With the supply
 ramps at tt it releases 0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.60 us
-after it) and 22 us before the instant for a 100 us ramp (first edge 0.16 us after it). For the
-1 ms ramp the figures are still those of commit c97bac8, 226 us before the instant and a first
-edge 0.90 us after it; its run at 144d70c had not finished when this page was written.
+after it), and 22 us and 226 us before the instant for 100 us and 1 ms ramps (first edges
+0.16 us and 0.78 us after it).
 
 The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt, ss_cold
 and ff_hot (``make blocks``) on the schematic of the first circuit. At tt it moved from 0.804
