@@ -13,3 +13,7 @@ Layout script hazards
   the short devices (LU.2). The per-unit switches removed the tall devices.
 - The pfet stubs change to metal4 through stacked vias at the row's edge, and the metal3 pads
   of those stacks need 0.8 um of pitch and a 0.7 um height for metal3's minimum area.
+- Rz's nfets at 2.07 um wide first reached past the fixed tap row under the nfet row. Their far
+  gate pads overlapped the taps, and DRC failed on licon and mcon spacing; LVS saw vdd and vss
+  shorted. The tap row now sits 1 um below the widest nfet's far gate pad, and is placed from
+  the device list.
