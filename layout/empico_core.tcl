@@ -464,7 +464,7 @@ set pfet_edge [expr {$nfet_edge + 0.8 + 0.8*$tracks + 0.4}]
 set row_end [place_devices $devices $nfet_edge $pfet_edge 1.0 {{30.5 37.5} {38.3 39.7} {114.8 116.2} {116.5 123.5}}]
 
 # taps and wells
-# the tap row sits 1 um below the widest nfet's far gate pad
+# the tap row's top sits 0.65 um below the widest nfet's far gate pad
 set widest_nfet 0
 foreach device $devices {
     if {[lindex $device 1] eq "nfet_01v8"} { set widest_nfet [expr {max($widest_nfet, [lindex $device 2])}] }

@@ -15,5 +15,5 @@ Layout script hazards
   of those stacks need 0.8 um of pitch and a 0.7 um height for metal3's minimum area.
 - Rz's nfets at 2.07 um wide first reached past the fixed tap row under the nfet row. Their far
   gate pads overlapped the taps, and DRC failed on licon and mcon spacing; LVS saw vdd and vss
-  shorted. The tap row now sits 1 um below the widest nfet's far gate pad, and is placed from
+  shorted. The tap row's top now sits 0.65 um below the widest nfet's far gate pad, placed from
   the device list.
