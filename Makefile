@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_recovery core_deadtime dark_supply kick_ramps
+BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_recovery core_deadtime core_bank dark_supply kick_ramps
 CROSSINGS := sf fs ss_hot ff_hot_low_supply ss_cold_high_supply ff_hot_passives_high ss_cold_passives_low
 RAMPS := ramp_1us ramp_100us ramp_1ms
 
@@ -52,7 +52,7 @@ blocks: build
 	done; done
 
 # one run a bench and corner, each in its own folder, so 'make -j8 crossings' runs them side by side
-CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) trim_range,$(foreach corner,$(CROSSINGS),$(bench)@$(corner))) \
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) trim_range linearity,$(foreach corner,$(CROSSINGS),$(bench)@$(corner))) \
                  $(foreach corner,$(RAMPS),kick_ramps@$(corner))
 
 crossings: $(CROSSING_RUNS:%=build/crossings/%.log)

@@ -8,9 +8,14 @@ xsteer2 ramp2 qb iin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xreset1 ramp1 reset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset2 ramp2 reset2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* bank resets
+* each bank behind rz has its own switch on the same reset, because a bank drained through rz
+* kept part of its charge at high current and lifted the gain
+xbankreset1 bank1 reset1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbankreset2 bank2 reset2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * reset drivers
-* the drivers and the detector hang on buffered copies of q and qb, which keeps the wiring on
-* the latch outputs short; the latch's delay grows by about 80 ps for every 1 fF there
+* the drivers and the detector hang on buffered copies of q and qb, which keeps the latch fast
 xqdn qdb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqdp qdb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqdbn qd qdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -19,14 +24,9 @@ xqbdn1 qbdb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xqbdp1 qbdb qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqbdn2 qbd qbdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqbdp2 qbd qbdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* each reset is the AND of its far output high and the near output low, so a reset acts only
-* on a settled flip; a reset on the far output alone undid slow flips in mismatch samples, and
-* one on an inverter of it held both ramps at the latch's metastable point at ss_cold
-* the far output reaches its nor through one short inverter, so that a reset lets go before
-* its steering switch opens; released through the buffered copy, the reset still held its ramp
-* while the steering switch was on and took 8 to 22 fC a half period (more at higher current)
-* the inverters' long nfets bound their current while a ramp parks an output mid-rail, and
-* only slow the reset's assertion
+* each reset is the far output high and the near output low, so it acts only on a settled
+* flip; the far output arrives through one inverter, so the reset lets go before the steering
+* switch turns on
 xqfn qf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqfp qf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqbfn qbf qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,17 +44,8 @@ xrdrv2nb reset2 qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xhold ramp2 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp banks
-* rz makes the latch input lead the bank charge by rz*c, which cancels the latch delay
-* part of rz is a pair of transistors in triode, whose resistance near the trip point follows
-* the transistor corner as the latch delay does; with poly alone the residual went from -0.5 ns
-* at ff_hot to +0.5 ns at ss_cold, and a poly-only rz can only sit between the two
-* nfets: four 2.22/0.5 a ramp, gate at vdd, set how far rz follows the nfet corner; wider moves
-* ss_cold up against tt and ff_hot; l 0.5 for a triode resistance that short-channel spread
-* leaves alone
-* pfets: four lvt 1/0.5 a ramp, gate at vss, bring in the pfet corner, which the latch delay
-* follows as much as the nfet's; with the nfets alone the residual read +0.55 ns at sf and
-* -0.90 ns at fs; lvt because a standard pfet at the trip point is nearly off
-* poly 1.41/49 sets the rest; longer moves every corner down (doc/notes/residual_dead_time.rst)
+* rz leads the latch input by rz*c to cancel the latch delay; its triode nfets and lvt pfets
+* follow the transistor corner as that delay does, and the poly sets the rest
 xrzn1_0 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
 xrzn1_1 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
 xrzn1_2 ramp1 vdd rzmid1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
@@ -71,12 +62,10 @@ xrzp2_0 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.
 xrzp2_1 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrzp2_2 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrzp2_3 ramp2 vss rzmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrz1 rzmid1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=49
-xrz2 rzmid2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=49
-* main plates sized so that the trim range keeps 3% to spare at both of its tightest ends,
-* code 0 at ff, 85 C, 1.89 V, passives high and code 63 at ss, -40 C, 1.71 V, passives low;
-* 5.65 a side, down from 6.33, pays back what rz's transistors add to each ramp;
-* four units a ramp, interleaved in the layout
+xrz1 rzmid1 bank1 vss sky130_fd_pr__res_high_po w=1.41 l=36
+xrz2 rzmid2 bank2 vss sky130_fd_pr__res_high_po w=1.41 l=36
+* main plates leave the trim range 3% to spare at its tightest ends, code 0 at ff, 85 C,
+* 1.89 V with passives high and code 63 at ss, -40 C, 1.71 V with passives low
 xcmain1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 xcmain1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 xcmain1_2 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65

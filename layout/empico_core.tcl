@@ -299,12 +299,17 @@ proc tap_row {kind x1 x2 y} {
     rect mcon [expr {$x1+0.15}] [expr {$y+0.165}] [expr {$x2-0.15}] [expr {$y+0.335}]
     rect m1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
 }
-# the latch and everything on q and qb sit together past the left array's buses, so that the
-# latch outputs stay short
+
+# the latch sits in the middle of the rows with the loads of qb to its left and those of q to
+# its right, each reset driver beside its switch, and the detector at the left end
 set devices {
     {stretchdrain nfet_01v8 0.42 8 stretch vdd vss}
     {detn1 nfet_01v8 0.42 0.15 det qd vss}
     {detn2 nfet_01v8 0.42 0.15 det qbd vss}
+    {detinvn nfet_01v8 0.42 0.15 detb det vss}
+    {stretchinvn nfet_01v8 0.42 0.15 stretchb stretch vss}
+    {recn nfet_01v8 0.42 0.15 recover stretchb vss}
+    {bankreset1 nfet_01v8 0.84 0.15 bank1 reset1 vss}
     {detp1 pfet_01v8 0.42 0.15 detupper qd vdd}
     {detp2 pfet_01v8 0.42 0.15 detlower qbd detupper}
     {detlim pfet_01v8 0.42 8 det vss detlower}
@@ -313,10 +318,6 @@ set devices {
     {stretchset pfet_01v8 0.84 0.15 stretch detb vdd}
     {stretchinvp pfet_01v8 0.42 0.15 stretchb stretch vdd}
     {recp pfet_01v8 0.84 0.15 recover stretchb vdd}
-    {rdrv1pa pfet_01v8 0.84 0.15 reset1mid qf vdd}
-    {rdrv1pb pfet_01v8 0.84 0.15 reset1 qbd reset1mid}
-    {rdrv2pa pfet_01v8 0.84 0.15 reset2mid qbf vdd}
-    {rdrv2pb pfet_01v8 0.84 0.15 reset2 qd reset2mid}
     {goto 40.0}
     {rzn1_0 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
     {rzn1_1 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
@@ -326,30 +327,42 @@ set devices {
     {rzp1_1 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
     {rzp1_2 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
     {rzp1_3 pfet_01v8_lvt 1 0.5 ramp1 vss rzmid1}
-    {steer1 pfet_01v8 1 0.15 ramp1 q iin}
     {reset1 nfet_01v8 0.42 0.15 ramp1 reset1 vss}
     {detr1 nfet_01v8 0.42 0.5 ramp1 recover vss}
-    {qbnr nfet_01v8_lvt 0.63 0.5 qb ramp1 vss}
-    {qbpr pfet_01v8_lvt 1.26 0.6 qb ramp1 qbmid}
-    {qbpq pfet_01v8_lvt 1.5 0.35 qbmid q vdd}
-    {qbnq nfet_01v8 1 0.15 qb q vss}
-    {qbdn nfet_01v8 0.42 0.15 qbdummy qb vss}
-    {qbdp pfet_01v8 0.84 0.15 qbdummy qb vdd}
-    {detqb nfet_01v8 0.42 0.15 qb recover vss}
-    {detqd nfet_01v8 0.42 0.15 q vss vss}
+    {rdrv1na nfet_01v8 0.42 0.15 reset1 qf vss}
+    {rdrv1nb nfet_01v8 0.42 0.15 reset1 qbd vss}
+    {rdrv1pa pfet_01v8 0.84 0.15 reset1mid qf vdd}
+    {rdrv1pb pfet_01v8 0.84 0.15 reset1 qbd reset1mid}
+    {qbdn2 nfet_01v8 0.42 0.15 qbd qbdb vss}
+    {qbdp2 pfet_01v8 0.84 0.15 qbd qbdb vdd}
+    {steer2 pfet_01v8 1 0.15 ramp2 qb iin}
     {qbdn1 nfet_01v8 0.42 0.5 qbdb qb vss}
     {qbdp1 pfet_01v8 0.42 0.5 qbdb qb vdd}
     {qbfn nfet_01v8 0.42 0.5 qbf qb vss}
     {qbfp pfet_01v8 0.84 0.15 qbf qb vdd}
-    {qdn nfet_01v8 0.42 0.5 qdb q vss}
-    {qdp pfet_01v8 0.42 0.5 qdb q vdd}
-    {qfn nfet_01v8 0.42 0.5 qf q vss}
-    {qfp pfet_01v8 0.84 0.15 qf q vdd}
+    {qbdn nfet_01v8 0.42 0.15 qbdummy qb vss}
+    {qbdp pfet_01v8 0.84 0.15 qbdummy qb vdd}
+    {detqb nfet_01v8 0.42 0.15 qb recover vss}
+    {qbnr nfet_01v8_lvt 0.63 0.5 qb ramp1 vss}
+    {qbpr pfet_01v8_lvt 1.26 0.6 qb ramp1 qbmid}
+    {qbnq nfet_01v8 1 0.15 qb q vss}
+    {qbpq pfet_01v8_lvt 1.5 0.35 qbmid q vdd}
     {qnq nfet_01v8 1 0.15 q qb vss}
     {qpq pfet_01v8_lvt 1.5 0.35 qmid qb vdd}
-    {qpr pfet_01v8_lvt 1.26 0.6 q ramp2 qmid}
     {qnr nfet_01v8_lvt 0.63 0.5 q ramp2 vss}
-    {steer2 pfet_01v8 1 0.15 ramp2 qb iin}
+    {qpr pfet_01v8_lvt 1.26 0.6 q ramp2 qmid}
+    {detqd nfet_01v8 0.42 0.15 q vss vss}
+    {qfn nfet_01v8 0.42 0.5 qf q vss}
+    {qfp pfet_01v8 0.84 0.15 qf q vdd}
+    {qdn nfet_01v8 0.42 0.5 qdb q vss}
+    {qdp pfet_01v8 0.42 0.5 qdb q vdd}
+    {steer1 pfet_01v8 1 0.15 ramp1 q iin}
+    {qdbn nfet_01v8 0.42 0.15 qd qdb vss}
+    {qdbp pfet_01v8 0.84 0.15 qd qdb vdd}
+    {rdrv2na nfet_01v8 0.42 0.15 reset2 qbf vss}
+    {rdrv2nb nfet_01v8 0.42 0.15 reset2 qd vss}
+    {rdrv2pa pfet_01v8 0.84 0.15 reset2mid qbf vdd}
+    {rdrv2pb pfet_01v8 0.84 0.15 reset2 qd reset2mid}
     {detr2 nfet_01v8 0.42 0.5 ramp2 recover vss}
     {reset2 nfet_01v8 0.42 0.15 ramp2 reset2 vss}
     {hold nfet_01v8 1 0.5 ramp2 kick vss}
@@ -361,22 +374,12 @@ set devices {
     {rzp2_1 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
     {rzp2_2 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
     {rzp2_3 pfet_01v8_lvt 1 0.5 ramp2 vss rzmid2}
-    {qdbn nfet_01v8 0.42 0.15 qd qdb vss}
-    {qdbp pfet_01v8 0.84 0.15 qd qdb vdd}
-    {qbdn2 nfet_01v8 0.42 0.15 qbd qbdb vss}
-    {qbdp2 pfet_01v8 0.84 0.15 qbd qbdb vdd}
-    {detinvn nfet_01v8 0.42 0.15 detb det vss}
-    {stretchinvn nfet_01v8 0.42 0.15 stretchb stretch vss}
-    {recn nfet_01v8 0.42 0.15 recover stretchb vss}
-    {rdrv1na nfet_01v8 0.42 0.15 reset1 qf vss}
-    {rdrv1nb nfet_01v8 0.42 0.15 reset1 qbd vss}
-    {rdrv2na nfet_01v8 0.42 0.15 reset2 qbf vss}
-    {rdrv2nb nfet_01v8 0.42 0.15 reset2 qd vss}
+    {bankreset2 nfet_01v8 0.84 0.15 bank2 reset2 vss}
 }
 
-# channel order: the ramps and the latch outputs each have a quiet track between them
+# channel order, lowest track first
 set track_order {
-    qmid qbmid qdb qbdb qd qbd recover reset1 reset2 qf qbf reset1mid reset2mid
+    bank1 bank2 qmid qbmid qdb qbdb qd qbd recover reset1 reset2 qf qbf reset1mid reset2mid
     det detb detupper detlower stretch stretchb rzmid1 rzmid2
     ramp1 vss q vdd qb iin ramp2 kick qbdummy
 }
@@ -417,7 +420,7 @@ rect m3 36.8 24.0 41.5 25.0
 rect m3 [expr {$last}] 24.0 117.2 25.0
 
 # rz: top end up to its nfets in the core, bank end down to the bank line
-set rz_length 49
+set rz_length 36
 foreach {ramp x} {1 39.0 2 115.5} {
     box [format %.3fum $x] 35um [format %.3fum $x] 35um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rz$ramp l $rz_length guard 0
@@ -457,9 +460,17 @@ for {set bit 0} {$bit < 6} {incr bit} {
     name_net trim$bit metal2 [expr {($left+$right)/2.0}] $line_y 1
 }
 
+# bank resets: each bank reaches the channel's lowest track on a metal4 column from the end of
+# its top strap, between the array's last active column and its ring
+set strap_y [expr {[lindex [array_rows 0] 8] + 0.35}]
+foreach {ramp strap_end column_x} {1 26.04 27.0 2 127.96 127.0} {
+    rect m4 [expr {min($strap_end,$column_x)-0.2}] $strap_y [expr {max($strap_end,$column_x)+0.2}] [expr {$strap_y+0.6}]
+    drop bank$ramp $column_x [expr {$strap_y+0.3}] m4
+}
+
 # transistor rows and the channel between them
 set nfet_edge [expr {[lindex $array1 2] + 2.0 + 5.0}]
-set tracks 23
+set tracks 22
 set pfet_edge [expr {$nfet_edge + 0.8 + 0.8*$tracks + 0.4}]
 set row_end [place_devices $devices $nfet_edge $pfet_edge 1.0 {{30.5 37.5} {38.3 39.7} {114.8 116.2} {116.5 123.5}}]
 
@@ -491,9 +502,26 @@ foreach {net x} [list det [expr {$row_end + 1.0}] stretch [expr {$row_end + 10.0
 }
 
 # channel: each net on one metal3 track; nets whose spans are apart share a track, and the
-# ramps and the latch outputs each keep a track of their own
+# ramps keep a track of their own
+# q and qb are split: the nfet row's ends take a track next to that row, the pfet row's ends
+# one next to theirs, and one metal2 jumper joins the two, so the latch outputs carry short
+# stubs; an empty track lies between the two outputs on either side
+set split_nets {q qb}
+set fixed_tracks [dict create q:n 0 qb:n 2 q:p [expr {$tracks-1}] qb:p [expr {$tracks-3}]]
+set blocked_tracks [list 1 [expr {$tracks-2}]]
+set routed {}
+foreach end $ends {
+    lassign $end name x y layer
+    if {[lsearch -exact $split_nets $name] >= 0} {
+        set name $name:[expr {$layer eq "m2" ? "n" : "p"}]
+    }
+    lappend routed [list $name $x $y $layer]
+}
+set ends $routed
+set nets [concat [dict keys $fixed_tracks] [lsearch -all -inline -not -regexp $track_order {^(q|qb)$}]]
+
 set spans {}
-foreach net $track_order {
+foreach net $nets {
     set low 1e9
     set high -1e9
     foreach end $ends {
@@ -507,33 +535,55 @@ foreach net $track_order {
 foreach end $ends {
     if {![dict exists $spans [lindex $end 0]]} { error "net [lindex $end 0] has no track" }
 }
+
+# jumpers: the nfet-side end nearest the middle of the pfet-side span
+set jumpers {}
+foreach net $split_nets {
+    lassign [dict get $spans $net:p] low high
+    set middle [expr {($low + $high)/2.0}]
+    set best {}
+    foreach end $ends {
+        lassign $end name x
+        if {$name ne "$net:n"} continue
+        if {$best eq {} || abs($x - $middle) < abs($best - $middle)} { set best $x }
+    }
+    dict set jumpers $net $best
+    dict set spans $net:p [list [expr {min($low,$best)}] [expr {max($high,$best)}]]
+}
+
 set rows {}
+for {set row 0} {$row < $tracks} {incr row} { lappend rows {} }
 set track_of {}
-foreach net $track_order {
+dict for {net row} $fixed_tracks {
+    lset rows $row [list [list -1e9 1e9 1]]
+    dict set track_of $net $row
+}
+foreach row $blocked_tracks { lset rows $row [list [list -1e9 1e9 1]] }
+foreach net $nets {
+    if {[dict exists $track_of $net]} continue
     lassign [dict get $spans $net] low high
-    set alone [expr {[lsearch -exact {ramp1 ramp2 q qb} $net] >= 0}]
+    set alone [expr {[lsearch -exact {ramp1 ramp2} $net] >= 0}]
     set chosen -1
-    if {!$alone} {
-        for {set row 0} {$row < [llength $rows]} {incr row} {
-            set free 1
-            foreach span [lindex $rows $row] {
-                lassign $span other_low other_high other_alone
-                if {$other_alone || ($low < $other_high + 2.0 && $high > $other_low - 2.0)} { set free 0 }
-            }
-            if {$free} { set chosen $row; break }
+    for {set row 0} {$row < $tracks} {incr row} {
+        set free 1
+        foreach span [lindex $rows $row] {
+            lassign $span other_low other_high other_alone
+            if {$alone || $other_alone || ($low < $other_high + 2.0 && $high > $other_low - 2.0)} { set free 0 }
         }
+        if {$free} { set chosen $row; break }
     }
-    if {$chosen < 0} {
-        lappend rows {}
-        set chosen [expr {[llength $rows] - 1}]
-    }
+    if {$chosen < 0} { error "no free track for $net among $tracks" }
     lset rows $chosen [concat [lindex $rows $chosen] [list [list $low $high $alone]]]
     dict set track_of $net $chosen
 }
-if {[llength $rows] > $tracks} { error "[llength $rows] tracks needed, $tracks drawn" }
 
-foreach net $track_order {
-    set track_y [expr {$nfet_edge + 0.8 + 0.8*[dict get $track_of $net]}]
+proc track_y {net} {
+    global nfet_edge track_of
+    return [expr {$nfet_edge + 0.8 + 0.8*[dict get $track_of $net]}]
+}
+
+foreach net $nets {
+    set track_y [track_y $net]
     lassign [dict get $spans $net] low high
     foreach end $ends {
         lassign $end name x y layer
@@ -547,8 +597,15 @@ foreach net $track_order {
         }
     }
     rect m3 [expr {$low-0.2}] [expr {$track_y-0.2}] [expr {$high+0.8}] [expr {$track_y+0.2}]
-    set port [expr {[lsearch -exact {vdd vss iin kick q qb} $net] >= 0}]
-    name_net $net metal3 [expr {$high+0.5}] $track_y $port
+    set label [lindex [split $net :] 0]
+    if {[string match *:p $net]} continue
+    set port [expr {[lsearch -exact {vdd vss iin kick q qb} $label] >= 0}]
+    name_net $label metal3 [expr {$high+0.5}] $track_y $port
+}
+dict for {net x} $jumpers {
+    set top [track_y $net:p]
+    rect m2 [expr {$x-0.15}] [track_y $net:n] [expr {$x+0.15}] [expr {$top+0.15}]
+    via2 $x $top
 }
 
 select top cell
