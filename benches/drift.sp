@@ -31,11 +31,15 @@ alterparam code = $&code_found
 alterparam iph = 1u
 reset
 option temp = $run_temp_text
-tran 10n 9u 0 2n
-meas tran drift_first when v(fout)=0.9 rise=1 td=3u
-meas tran drift_last when v(fout)=0.9 rise=4 td=3u
+
+* first whole period from the powered start, as in the search, with room for a held gain 25%
+* below the reference
+let held_stop = (2.2 / gain_found + 0.2) * 1e-6
+tran 10n $&held_stop 0 2n
+meas tran drift_first when v(fout)=0.9 rise=1 td=100n
+meas tran drift_last when v(fout)=0.9 rise=2 td=100n
 meas tran drift_current avg i(v.xpd.vprobe) from=$&drift_first to=$&drift_last
-let gain = 3 / (drift_last - drift_first) / drift_current * 1e-12
+let gain = 1 / (drift_last - drift_first) / drift_current * 1e-12
 let change = 100 * (gain / gain_found - 1)
 let magnitude = abs(change)
 echo "reference_gain_mhz_per_ua = $&gain_found"

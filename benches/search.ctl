@@ -5,6 +5,8 @@
 * it holds a code at or above 1 MHz/uA next to one below, and keeps the closer of the two.
 * At most 8 trials. A bench that sets search_line_only keeps the code where the line meets
 * 1 MHz/uA, within a code of the closest, after three trials.
+* Each trial starts powered, with the input node settled and the latch set, and reads the
+* first whole period, from the first rise of fout to the second.
 .control
 * state lives in the const plot, which outlasts each transient's own plot
 setplot const
@@ -12,6 +14,7 @@ save fout v.xpd.vprobe#branch
 
 * the 50 MHz clock's edges double the cost of each trial, so the search runs with it held
 alterparam clock_period = 1
+alterparam powered = 1
 let code_found = 0
 let gain_found = 0
 let last_gain = 0
@@ -26,6 +29,7 @@ let below_gain = 0
 let trial = 32
 let trials = 0
 let bracketed = 0
+let trial_stop = 2.4e-6
 
 while trials < 8
   set trial_text = "$&trial"
@@ -35,12 +39,12 @@ while trials < 8
   if $?search_temp
     option temp = $search_temp
   end
-  * three whole periods after 3 us; the lowest gain of a trial, about 0.75 MHz/uA, needs 8.4 us
-  tran 10n 9u 0 2n
-  meas tran search_first when v(fout)=0.9 rise=1 td=3u
-  meas tran search_last when v(fout)=0.9 rise=4 td=3u
+  * the second rise comes after one and a half periods
+  tran 10n $&trial_stop 0 2n
+  meas tran search_first when v(fout)=0.9 rise=1 td=100n
+  meas tran search_last when v(fout)=0.9 rise=2 td=100n
   meas tran search_current avg i(v.xpd.vprobe) from=$&search_first to=$&search_last
-  let search_gain = 3 / (search_last - search_first) / search_current * 1e-12
+  let search_gain = 1 / (search_last - search_first) / search_current * 1e-12
   echo "search: code $&trial gain $&search_gain MHz/uA"
   let last_gain = search_gain
   let trials = trials + 1
@@ -92,6 +96,14 @@ while trials < 8
       let trial = below_code - 1
     end
   end
+
+  * stop 10% and 200 ns past the second rise that the line predicts, and past that of code 32
+  * for code 0, which runs faster
+  let expected_period = 1 / gain_centre
+  if trials > 1
+    let expected_period = 1 / gain_zero + trial * (1 / gain_centre - 1 / gain_zero) / 32
+  end
+  let trial_stop = (1.65 * expected_period + 0.2) * 1e-6
 end
 
 * the closer of the two codes either side of 1 MHz/uA; without a bracket after 8 trials, the
