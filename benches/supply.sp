@@ -6,14 +6,19 @@ empico supply current at 0.1, 1 and 10 uA
 .control
 alterparam clock_period = 1
 
-* 10 uA, with the mirror's replica and bias branches beside the total
+* The start is powered, because after a supply ramp the kick's timer still draws about 0.2 uA
+* at 4 to 6 us.
+alterparam powered = 1
+
+* 10 uA, with the mirror's replica and bias branches beside the total, over four whole periods
+* once the ramps have settled for 200 ns
 alterparam iph = 10u
 reset
 save fout vsupply#branch v.xpd.vprobe#branch
 + @m.xdut.xmirror.xreplica.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmirror.xbias.msky130_fd_pr__pfet_01v8[id]
-tran 2n 7u 0 0.2n
-meas tran supply_first when v(fout)=0.9 rise=1 td=4u
-meas tran supply_last when v(fout)=0.9 rise=21 td=4u
+tran 2n 1u 0 0.2n
+meas tran supply_first when v(fout)=0.9 rise=1 td=200n
+meas tran supply_last when v(fout)=0.9 rise=5 td=200n
 meas tran supply_average avg i(vsupply) from=$&supply_first to=$&supply_last
 meas tran input_average avg i(v.xpd.vprobe) from=$&supply_first to=$&supply_last
 meas tran replica_average avg @m.xdut.xmirror.xreplica.msky130_fd_pr__pfet_01v8[id] from=$&supply_first to=$&supply_last
@@ -24,13 +29,13 @@ let mirror_branches_ua = abs(replica_average + bias_average)*1e6
 let core_and_buffer_ua = idd - 2*input_ua - mirror_branches_ua
 set high_text = "$&idd $&input_ua $&mirror_branches_ua $&core_and_buffer_ua"
 
-* 1 uA and 0.1 uA, over two whole periods
+* 1 uA and 0.1 uA, over the first whole period
 alterparam iph = 1u
 reset
 save fout vsupply#branch
-tran 5n 10u 0 2n
-meas tran mid_first when v(fout)=0.9 rise=1 td=4u
-meas tran mid_last when v(fout)=0.9 rise=3 td=4u
+tran 5n 1.9u 0 2n
+meas tran mid_first when v(fout)=0.9 rise=1 td=100n
+meas tran mid_last when v(fout)=0.9 rise=2 td=100n
 meas tran mid_average avg i(vsupply) from=$&mid_first to=$&mid_last
 let idd_1ua = -mid_average*1e6
 set mid_text = "$&idd_1ua"
@@ -38,9 +43,9 @@ set mid_text = "$&idd_1ua"
 alterparam iph = 0.1u
 reset
 save fout vsupply#branch
-tran 20n 40u 0 2n
-meas tran low_first when v(fout)=0.9 rise=1 td=4u
-meas tran low_last when v(fout)=0.9 rise=3 td=4u
+tran 20n 19u 0 2n
+meas tran low_first when v(fout)=0.9 rise=1 td=100n
+meas tran low_last when v(fout)=0.9 rise=2 td=100n
 meas tran low_average avg i(vsupply) from=$&low_first to=$&low_last
 let idd_0p1ua = -low_average*1e6
 
