@@ -9,8 +9,14 @@ save fout vdd_source xdut.q
 alterparam ramp = 10u
 alterparam iph = 1u
 reset
-tran 10n 30u 0 2n
-meas tran supply_end find v(vdd_source) at=30u
+
+* the record ends 12 us after the supply reaches 1.71 V, which holds a start-up at the 5 us limit
+* and the four steady periods that follow it
+* The delay needs a tenth of a half period, and the default truncation tolerance costs a sixth
+* less than the fixture's.
+option trtol=7
+tran 10n 22u 0 2n
+meas tran supply_end find v(vdd_source) at=22u
 let instant = 10u * 1.71 / supply_end
 meas tran state_q find v(xdut.q) at=$&instant
 echo "$&supply_end $&instant" > startup_instant.txt
