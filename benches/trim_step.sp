@@ -2,6 +2,14 @@ empico_core trim step at 1 uA over all 64 codes
 .param iset=1u code=0 ramp=0.2u
 .include benches/core_fixture.spice
 
+* each code starts powered with ramp 1 about to charge from 0 V, because an operating point
+* leaves the latch metastable
+.ic v(q)=0 v(qb)={vdd} v(xcore.ramp1)=0 v(xcore.ramp2)=0 v(xcore.bank1)=0 v(xcore.bank2)=0
+
+* with the default truncation tolerance the latch flips landed a nanosecond or two off, which
+* moved a gain read over a few periods by a tenth of a percent
+.options trtol=1
+
 * The ramp capacitance, and with it the period times the current, is close to the sum of a
 * fixed part and one part for each set bit. The codes 0, 1, 2, 4, 8, 16 and 32 give the part of
 * each bit, which predicts all 64 gains. The codes either side of the three largest predicted
@@ -28,6 +36,7 @@ while index < 7
 end
 let codes[7] = 31
 
+alterparam powered = 1
 let index = 0
 let measured = 0
 let phase = 0
@@ -37,11 +46,13 @@ while index < first_codes
     alterparam code = $&code
     reset
     save q vprobe#branch
-    tran 10n 9u 0 1n
-    meas tran step_first when v(q)=0.9 rise=1 td=1u
-    meas tran step_last when v(q)=0.9 rise=5 td=1u
+
+    * two whole periods from the first rise of q, half a period in; code 63 needs 3.3 us
+    tran 10n 3.6u 0 1n
+    meas tran step_first when v(q)=0.9 rise=1 td=100n
+    meas tran step_last when v(q)=0.9 rise=3 td=100n
     meas tran step_current avg i(vprobe) from=$&step_first to=$&step_last
-    let code_gain = 4 / (step_last - step_first) / step_current * 1e-12
+    let code_gain = 2 / (step_last - step_first) / step_current * 1e-12
     let reciprocal[code] = 1 / code_gain
     let simulated[code] = 1
     let measured = measured + 1
