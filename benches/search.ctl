@@ -29,7 +29,7 @@ let below_gain = 0
 let trial = 32
 let trials = 0
 let bracketed = 0
-let trial_stop = 2.4e-6
+let trial_stop = 2.2e-6
 
 while trials < 8
   set trial_text = "$&trial"
@@ -97,13 +97,13 @@ while trials < 8
     end
   end
 
-  * stop 10% and 200 ns past the second rise that the line predicts, and past that of code 32
+  * stop 3% and 100 ns past the second rise that the line predicts, and past that of code 32
   * for code 0, which runs faster
   let expected_period = 1 / gain_centre
   if trials > 1
     let expected_period = 1 / gain_zero + trial * (1 / gain_centre - 1 / gain_zero) / 32
   end
-  let trial_stop = (1.65 * expected_period + 0.2) * 1e-6
+  let trial_stop = (1.55 * expected_period + 0.1) * 1e-6
 end
 
 * the closer of the two codes either side of 1 MHz/uA; without a bracket after 8 trials, the

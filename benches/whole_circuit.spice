@@ -1,5 +1,5 @@
 * whole-circuit fixture shared by the row benches
-.param iph=1u code=32 ramp=1u clock_period=20n powered=0
+.param iph=1u code=32 ramp=1u clock_period=20n clock_delay=10n powered=0
 
 * trapezoidal integration stalled on the clock edges at 10 uA, gear did not
 * With the default truncation tolerance and a 2 ns maximum step, the gain read over one period
@@ -52,7 +52,7 @@ xdrive5 code5 0 0 vlogic vlogic trim5 sky130_fd_sc_hd__inv_1
 
 * 50 MHz calibration clock and the first synchroniser flip-flop on fout
 * a bench that holds the clock sets clock_period far beyond its run, which leaves it high
-vclock clock_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {clock_period/2-0.5n} {clock_period})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 0.5n 0.5n {clock_period/2-0.5n} {clock_period})
 rclock clock_source clock_in 1k
 xclock clock_in 0 0 vlogic vlogic clock sky130_fd_sc_hd__clkbuf_2
 vreset reset_source 0 0
