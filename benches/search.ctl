@@ -39,8 +39,14 @@ while trials < 8
   if $?search_temp
     option temp = $search_temp
   end
-  * the second rise comes after one and a half periods
+  * The second rise comes after one and a half periods. A code far off the line, as a fault
+  * can make, gets a second run of 3 us, enough for 0.5 MHz/uA.
   tran 10n $&trial_stop 0 2n
+  let points = length(time)
+  let rises = (v(fout)[1,points-1] gt 0.9) * (v(fout)[0,points-2] le 0.9)
+  if mean(rises) * (points - 1) < 1.5
+    tran 10n 3u 0 2n
+  end
   meas tran search_first when v(fout)=0.9 rise=1 td=100n
   meas tran search_last when v(fout)=0.9 rise=2 td=100n
   meas tran search_current avg i(v.xpd.vprobe) from=$&search_first to=$&search_last
