@@ -12,10 +12,9 @@ reset
 
 * the record ends 12 us after the supply reaches 1.71 V, which holds a start-up at the 5 us limit
 * and the four steady periods that follow it
-* The delay needs a tenth of a half period, and the default truncation tolerance costs a sixth
-* less than the fixture's.
-option trtol=7
-tran 10n 22u 0 2n
+* With the fixture's truncation tolerance a 4 ns maximum step moved the delay by 1 ns at most
+* against a 2 ns step, at tt, ss_cold and ff_hot, in three quarters of the time.
+tran 10n 22u 0 4n
 meas tran supply_end find v(vdd_source) at=22u
 let instant = 10u * 1.71 / supply_end
 meas tran state_q find v(xdut.q) at=$&instant
