@@ -62,7 +62,8 @@ let points = length(high)
 let after = time gt detector_cleared
 let edges = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]
 let edges_after = mean(edges)*(points-1)
-let upset_recovered = edges_after ge 3
+* edge counts are sums of floating-point means, which can land a hair under a whole number
+let upset_recovered = edges_after ge 2.5
 let recovery_us = (detector_cleared - release)*1e6
 let dead_state_v = max(dead_low_q, dead_low_qb)
 set upset_text = "$&upset_recovered"
@@ -117,7 +118,7 @@ while index < states_run
   let edges = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]
   let state_edges = mean(edges)*(points-1)
   echo "start state $&state q=$q_text qb=$qb_text ramps=$ramp_text: $&state_edges edges after 2 us, third at $&third_us us"
-  if state_edges ge 3
+  if state_edges ge 2.5
     let states_recovered = states_recovered + 1
   end
   let index = index + 1
