@@ -73,10 +73,10 @@ set dead_text = "$&dead_state_v"
 * start states: each of the four levels of q and qb, with both ramps and banks at the rail
 * and at the trip point and the supply already up, at 1 uA so that each run is short on the
 * extracted core; recovered when q toggles at least three times after 2 us
-* The third toggle of q came last in states 5 and 0 at tt, ss_cold and ff_hot, and next in
-* states 1 and 4 (1.06, 1.04, 1.00 and 0.97 us at tt, 1.20, 1.14, 1.07 and 1.07 us at ss_cold,
-* against 0.52 to 0.98 us and 0.62 to 1.05 us in the others), so the mismatch samples run these
-* four states.
+* The third toggle of q came last in states 5 and 0 at tt, ss_cold and ff_hot (1.06 and 1.04 us
+* at tt, 1.20 and 1.14 us at ss_cold, against 0.52 to 1.00 us and 0.62 to 1.07 us in the
+* others). The mismatch samples run these two and state 6, the start from which earlier
+* detectors failed to recover (doc/notes/dead_state_recovery.rst).
 alterparam force = 0
 alterparam iset = 1u
 setplot const
@@ -84,7 +84,7 @@ let supply = $supply_text
 let trip = $trip_text
 let sample_run = $sample_text
 if sample_run > 0.5
-  compose states values 5 0 1 4
+  compose states values 5 0 6
 else
   compose states values 0 1 2 3 4 5 6 7
 end
