@@ -3,8 +3,8 @@
 
 * trapezoidal integration stalled on the clock edges at 10 uA, gear did not
 * With the default truncation tolerance and a 2 ns maximum step, the gain read over one period
-* was up to 0.3% off, and 0.1% high on average. trtol=1 holds it within 0.02% for a tenth more
-* time.
+* was up to 0.3% high, and over three periods 0.1% high at tt and 0.3% at ss_cold. trtol=1 holds
+* it within 0.02% for a tenth more time.
 .options method=gear trtol=1
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
