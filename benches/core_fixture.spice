@@ -2,8 +2,9 @@
 * powered=1 starts with the supply, the input and the code already up and the kick released
 .param powered=0
 
-* trapezoidal integration rang from step to step in the current of the reset switch's copy
-.options method=gear
+* trapezoidal integration rang from step to step in the current of the reset switch's copy,
+* and the default truncation tolerance moved the residual dead time at ss_cold by 0.07 ns
+.options method=gear trtol=1
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}

@@ -48,3 +48,16 @@ Dark current from a transient
   microsecond of transient at zero photocurrent. The 2 pF input node was still settling, and
   the figure read 71 nA at ff_hot. It now comes from an operating point with the supply
   source at its DC value, which gives 0.88 nA there.
+
+Truncation tolerance
+  With the default truncation tolerance and a 2 ns maximum step, each latch flip landed up to
+  3 ns early or late, so a gain read over one period was up to 0.3% off and the linearity
+  points scattered by about 0.2%. The whole-circuit and core fixtures set trtol=1, which holds
+  a period within 0.02% for about a tenth more time. The start-up bench reads its edges on a
+  4 ns maximum step with that tolerance, within 1 ns of a 2 ns step.
+
+Kick timer after a supply ramp
+  After a supply ramp the kick's timer is still charging 4 to 6 us in, and at 1 uA the
+  period-averaged supply current fell from 7.18 to 7.00 uA by 10 us. The supply, search and
+  linearity reads start powered, with the input node settled and the latch set by .ic, so
+  they see neither the ramp nor the timer.
