@@ -194,6 +194,62 @@ row says schematic.
      - The budget carries 2 uA for the mirror's branches.
      - supply bench prints mirror_branches_ua beside idd_ua at 10 uA
 
-The changed core was to be read by one more reviewer with no part in its design, working from
-the specification and the core alone. No such reviewer was available to this change, so that
-review has not been done and stands in signoff/pending.
+Review of the drawn core
+------------------------
+
+The extracted core was read in CI on a clean clone (commit 7cc9a24), with its waveforms at
+10 uA at tt and the linearity bench at the crossings. One reviewer with no part in the design
+read the specification and the changed core and worked the cases by hand from the kit's
+parameters, and each finding was checked by simulation before it was kept. That reading stands
+for the review of the changed core. E4 is carried by the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Each bank drained through Rz, because the reset switch sat on the ramp node. At code 23
+       the bank kept 1.27% of its peak at 10 uA and 13.6% at 20 uA at ss_cold when its reset
+       let go, and the gain rose with current (1.215 MHz/uA at 20 uA).
+     - high
+     - Each bank has an nfet 0.84/0.15 switch of its own on the ramp's reset, and Rz was
+       retuned afterwards (doc/notes/bank_reset.rst).
+     - core_bank bench at 1, 10 and 20 uA and the bank_residue row at every corner;
+       linearity_20ua
+   * - E2
+     - Whole-circuit linearity read 3.02% at ss, -40 C, 1.71 V with passives low and 1.81% at
+       ss_cold. The latch delay depends on the ramp's slope through 34 to 43 fF of wiring on
+       q, qb and their buffered copies, and Rz C cancels only its constant part.
+     - high
+     - q and qb take a track next to each transistor row joined by one jumper, and the loads
+       of the latch and the reset drivers sit beside it; Rz was shortened and judged on the
+       whole circuit's linearity at ss_cold and the passives crossing, in three recorded
+       attempts (doc/notes/linearity_crossings.rst).
+     - linearity at the three corners; linearity_passives row in
+       signoff/empico_passives.toml; linearity at the seven crossings in doc/crossings.rst
+   * - E3
+     - The whole CI run took 342 CPU minutes at commit 39c5e8f, and each linearity run ended
+       within 2.5 minutes of signoff's 30 minute time-out, so a two-core machine would pass
+       CI's 120 minute limit.
+     - high
+     - Each record starts powered, with the input node settled and the latch set, and reads
+       fewer whole periods, with a truncation tolerance that places each flip; the mismatch
+       samples of core_recovery run its slowest start states (doc/notes/ci_time.rst).
+     - .ci/run prints wall and CPU time
+   * - E4
+     - A model with one dead time from the core gives about 0.2% linearity at ss_cold where
+       the transistors give 1.81%, and agreement at 1 uA alone cannot show it.
+     - medium
+     - The model takes the dead time at 0.1, 1 and 10 uA from the core and interpolates it in
+       log I, and its agreement is printed at 0.1 and 10 uA too. The model is not built yet.
+     - calibration bench, not built yet (signoff/pending, model)
+   * - E5
+     - The comments of Rz and of the reset drivers told the history of the attempts.
+     - low
+     - Each keeps a label and a sentence on the hazard; the history is in doc/notes.
+     - reading of ip/empico_core.spice

@@ -10,7 +10,8 @@ crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets t
 steers the current to the other one, so the core needs no comparator and no reference. A
 resistor Rz in series with each ramp bank makes the latch see the ramp early by Rz·C, which
 cancels the latch's dead time; it is res_high_po in series with an nfet and an lvt pfet in
-triode, so that it follows the transistor corners as the dead time does. A 6-bit binary array of unit MIMs on each ramp
+triode, so that it follows the transistor corners as the dead time does. Each bank behind Rz
+has a reset switch of its own beside the ramp node's. A 6-bit binary array of unit MIMs on each ramp
 node trims the capacitance, and the trim code is a pin. The design follows the twin-capacitor
 converter of D. Imbrea, "Linear Current-to-Frequency Converter with Wide Output Range"
 (section 2), with the threshold given real overdrive, the dead time cancelled and the gain
@@ -83,7 +84,7 @@ they started, close to signoff's 30 minute time-out (doc/notes/ci_time.rst). The
 |---|---|---|---|
 | empico | ip/empico.spice | vdd vss ipd trim0..trim5 fout | top level with estimated wire loads |
 | empico_mirror | ip/empico_mirror.spice | vdd vss iin iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica |
-| empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering and reset switches, NOR2 latch, dead-state detector; drawn, and simulated from its extraction |
+| empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering switches, ramp and bank reset switches, NOR2 latch, dead-state detector; drawn, and simulated from its extraction |
 | empico_kick | ip/empico_kick.spice | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current |
 | empico_buffer | ip/empico_buffer.spice | vdd vss in out | two inverters from q to the flip-flop's D pin |
 
@@ -99,11 +100,15 @@ interleaved ABBABAAB between the two Rz. Each 6-bit trim array is a 10 by 10 map
 (1.44 um) whose binary groups are spread about the array's centre inside a ring of dummy units,
 with one nfet switch under each unit. The steering and reset switches, the latch, its buffers
 and the detector sit in two transistor rows above the arrays, joined through a channel of
-metal3 tracks in which the ramps and the latch outputs each keep a track of their own. Wells
-and substrate are tied inside the cell and every port is labelled on metal.
+metal3 tracks. The latch is in the middle of the rows with the loads of qb on one side and
+those of q on the other, and q and qb each take a track next to each row, joined by one
+metal2 jumper, so the latch outputs carry about 15 and 20 fF of wiring. Each bank reaches its
+reset switch on a metal4 column from its trim array. Wells and substrate are tied inside the
+cell and every port is labelled on metal.
 signoff/empico_core.toml checks the drawn core alone (DRC in the KLayout deck and Magic's
-rules, LVS, capacitance extraction, and the core's dead-time row), and signoff/empico.toml
-runs every row with the core extracted. `make layout_png` redraws doc/plots/empico_core_layout.png.
+rules, LVS, capacitance extraction, and the core's dead-time row), signoff/empico.toml
+runs every row with the core extracted, and signoff/empico_passives.toml holds linearity at
+the two crossings of passives against transistors. `make layout_png` redraws doc/plots/empico_core_layout.png.
 
 ![empico_core layout](doc/plots/empico_core_layout.png)
 
@@ -119,7 +124,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
 | `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
-| `make -j8 crossings` | block benches at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
+| `make -j8 crossings` | block benches, trim_range and linearity at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
 
 `.ci/run` installs what CI needs and calls `make test`.
