@@ -53,14 +53,11 @@ combinations, so each block bench was also run once at the corners below, outsid
 Results
 -------
 
-Every column is from commit 144d70c (2026-12-25), which gave Rz its transistors (four nfets
-2.22/0.5, four lvt pfets 1/0.5, 49 um of poly, main plates 5.65 um): the residual dead time,
-code and trim range columns from ``signoff sim crossings/empico_crossings.toml`` of
-core_deadtime and trim_range at each crossing, and the others from ``make -j8`` of the
-remaining crossing runs of ``make crossings`` (trip_point, mirror_ratio, core_handoff,
-core_recovery, dark_supply and kick_ramps at each crossing, and kick_ramps at the three supply
-ramps). Every run has empico_core extracted from its layout, the other blocks from their
-schematics, and no mismatch.
+Every column is from ``make -j8 crossings`` on the tree of commit 0d9a952 (2026-12-25), whose
+core has a reset switch on each bank, q and qb split in the channel and 36 um of poly in Rz.
+Every run has empico_core extracted from its layout, the other blocks from their schematics,
+and no mismatch. The code is the one that the core's dead-time bench takes at 1 uA, and the
+bank residue is the core_bank bench's share at 20 uA and code 0.
 
 .. list-table::
    :header-rows: 1
@@ -74,88 +71,114 @@ schematics, and no mismatch.
      - First edge after 1.71 V (us)
      - Dead-state recovery
      - Dark supply (uA)
+     - Bank residue at 20 uA (%)
+     - Linearity error (%)
+     - Linearity to 20 uA (%)
    * - sf
-     - 0.756
+     - 0.755
      - 0.019
-     - 0.17
-     - 35
-     - 34.6, 15.3
-     - 0.41
+     - -0.06
+     - 34
+     - 32.3, 16.3
+     - 0.43
      - yes
-     - 24.0
+     - 23.8
+     - 0.00
+     - 0.77
+     - 3.45
    * - fs
-     - 0.905
+     - 0.904
      - 0.026
-     - -0.10
-     - 11
-     - 10.5, 29.5
-     - 0.03
+     - **-0.43**
+     - 9
+     - 8.2, 30.5
+     - 0.06
      - yes
-     - 31.4
+     - 35.3
+     - 0.27
+     - 0.90
+     - 3.28
    * - ss_hot
-     - 0.811
+     - 0.810
      - 0.091
-     - 0.29
-     - 25
-     - 23.4, 21.4
-     - 0.86
+     - -0.04
+     - 23
+     - 21.2, 22.3
+     - 0.90
      - yes
-     - 17.7
+     - 20.4
+     - 0.31
+     - 0.83
+     - 3.46
    * - ff_hot_low_supply
      - 0.813
      - 0.064
-     - -0.297
-     - 44
-     - 35.7, 9.1
-     - 0.13
+     - **-0.33**
+     - 41
+     - 32.8, 10.4
+     - 0.18
      - yes
-     - 46.4
+     - 46.0
+     - 0.11
+     - 0.78
+     - 3.06
    * - ss_cold_high_supply
-     - 0.845
+     - 0.844
      - 0.046
-     - **0.50**
-     - 8
-     - 9.3, 34.7
+     - +0.13
+     - 7
+     - 7.4, 35.4
      - 0.28
      - yes
-     - 22.2
+     - 25.4
+     - 0.30
+     - 0.66
+     - 3.08
    * - ff_hot_passives_high
-     - 0.883
+     - 0.882
      - 0.026
-     - **-1.19**
-     - 5
-     - 5.7, 37.2
-     - 0.48
+     - **-0.78**
+     - 4
+     - 4.0, 37.8
+     - 0.51
      - yes
-     - 69.1
+     - 68.4
+     - 0.20
+     - 1.22
+     - 3.96
    * - ss_cold_passives_low
-     - 0.780
+     - 0.778
      - 0.074
-     - **1.21**
-     - 48
-     - 39.0, 6.1
-     - 0.56
+     - **+0.70**
+     - 47
+     - 36.6, 7.1
+     - 0.57
      - yes
-     - 16.0
+     - 18.6
+     - 0.57
+     - 1.72
+     - 2.77
 
-The core leaves the dead state and every forced start state at every crossing, the hand-off
-count at 0.1 uA matches the count that the 1 uA gain predicts to within one hand-off, the
-reset current of the charging ramp up to the flip stays below 0.09 nA, and the dark supply
-stays at or below 69.1 uA. The mirror keeps its ratio within 0.1%.
+Whole-circuit linearity is met at every crossing, at most 1.72% at ss_cold_passives_low and
+1.22% at ff_hot_passives_high against 2%, and both are held as a row in
+signoff/empico_passives.toml. The core leaves the dead state and every forced start state at
+every crossing, the hand-off count at 0.1 uA matches the count that the 1 uA gain predicts to
+within one hand-off, the reset current of the charging ramp up to the flip stays below
+0.07 nA, the dark supply stays at or below 68.4 uA and the bank keeps at most 0.57% of its
+peak. The mirror keeps its ratio within 0.1%, and the trim range keeps at least 3.97% at
+both ends (trim_top at ff_hot_passives_high).
 
-One limit is missed, and it stands in signoff/pending. The residual dead time is -1.19 ns at
-ff_hot_passives_high, +1.21 ns at ss_cold_passives_low and +0.50 ns at ss_cold_high_supply
-against 0.3 ns: the poly part of Rz and the main plates follow the passives while the latch
-delay follows the transistors, and the nfet in Rz, its gate at vdd, follows the supply
-(doc/notes/residual_dead_time.rst). It is within 0.3 ns at sf, fs, ss_hot and
-ff_hot_low_supply, the last two by less than 0.01 ns. The trim range keeps at least 5.7% at
-both ends at every crossing.
+The core's own residual dead time is missed at four crossings and stands in signoff/pending:
+-0.78 ns at ff_hot_passives_high, +0.70 ns at ss_cold_passives_low, -0.43 ns at fs and
+-0.33 ns at ff_hot_low_supply, against 0.3 ns. The poly of Rz and the main plates follow the
+passives while the latch delay follows the transistors, and Rz is set by the whole circuit's
+linearity, which is the specification's row (doc/notes/linearity_crossings.rst).
 
 The kick holds ramp 2 and sets q high while the supply rises. With the 10 us ramp of the
 corners above it releases 1.2 to 3.2 us before the supply reaches 1.71 V. With the supply
-ramps at tt it releases 0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.60 us
+ramps at tt it releases 0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.61 us
 after it), and 22 us and 226 us before the instant for 100 us and 1 ms ramps (first edges
-0.16 us and 0.78 us after it).
+0.39 us and 0.90 us after it).
 
 The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt, ss_cold
 and ff_hot (``make blocks``) on the schematic of the first circuit. At tt it moved from 0.804

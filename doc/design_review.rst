@@ -100,10 +100,10 @@ The last column names the bench, row or test of this project that exercises the 
      - About 100 CPU minutes of runs take 45 to 60 minutes on two cores.
      - low
      - Each search is at most eight transients, and four at most corners, run with the
-       calibration clock held. On the extracted core the whole CI run took 342 CPU minutes,
-       51 minutes on eight cores (CI run of 2026-12-25, commit 39c5e8f), against 57 CPU
-       minutes on the schematic; the three linearity runs take 27.7 to 28.5 minutes each,
-       close to signoff's 30 minute time-out (signoff/pending, ci_time).
+       calibration clock held, and every whole-circuit read starts powered and reads whole
+       periods. The whole CI run took 611 s of wall time and 45.9 CPU minutes on eight cores
+       (CI run of 2026-12-25, commit 75610e7), against 342 CPU minutes at commit 39c5e8f
+       (E3, doc/notes/ci_time.rst).
      - CI log of the whole run's time
    * - S1
      - Mirror mismatch: gm/I differs between 0.1 and 10 uA, so a threshold offset between the
@@ -119,16 +119,17 @@ The last column names the bench, row or test of this project that exercises the 
      - The CI corners move Rz C and the dead time together. At ff, 85 C with passives high they
        part, and the 0.1 uA core bench cannot see a 0.65 ns residual.
      - high
-     - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at every corner and at
-       both crossings of passives against transistors. On the schematic it was 0.025, 0.053
+     - The core is run at 1 and 10 uA and the residual is held to 0.3 ns at the three corners;
+       at both crossings of passives against transistors the whole circuit's linearity is held
+       as a row (signoff/empico_passives.toml). On the schematic it was 0.025, 0.053
        and 0.003 ns at tt, ss_cold and ff_hot. On the extracted core, once each reset let go
        ahead of its steering switch, it read 0.26, 0.45 and 0.51 ns (CI run of 2026-12-24,
        commit 4159d0f), because the latch delay differed more between the corners than the
-       poly Rz C. Part of Rz is now an nfet and an lvt pfet in triode, which follow the
-       transistor corners as the latch delay does (doc/notes/residual_dead_time.rst); the row
-       is met at the three corners, and at the crossings it still misses at
-       ss_cold_high_supply and at both crossings of passives against transistors
-       (signoff/pending, doc/crossings.rst).
+       poly Rz C. Part of Rz is an nfet and an lvt pfet in triode, which follow the transistor
+       corners as the latch delay does (doc/notes/residual_dead_time.rst). Since E2, Rz is set
+       by the whole circuit's linearity; the row reads 0.166, 0.261 and 0.042 ns at tt, ss_cold
+       and ff_hot (CI run of commit 75610e7) and misses at four crossings, where linearity is
+       met (signoff/pending, doc/crossings.rst).
      - core_deadtime bench and residual_dead_time row; crossings in doc/crossings.rst
 
 Review of the first circuit

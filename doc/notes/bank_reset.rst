@@ -31,4 +31,7 @@ magnitude beside the signed value.
 
 The core_bank bench reads the bank voltage when reset1 falls through vdd/2 at 1, 10 and 20 uA,
 at code 0, where the bank is smallest and its reset shortest, and the own row bank_residue
-holds the 20 uA share to 1% at every corner.
+holds the 20 uA share to 1% at every corner. On the final core (CI run of commit 75610e7) the
+bank keeps 0.20, 0.02 and 0.12% at tt, 0.02, 0.33 and 0.41% at ss_cold and 0.23, 0.25 and
+0.22% at ff_hot, at 1, 10 and 20 uA; at the crossings it keeps at most 0.57% at 20 uA
+(doc/crossings.rst).

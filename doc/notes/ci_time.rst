@@ -1,28 +1,45 @@
-CI runs past signoff's time-out
-===============================
+CI time
+=======
 
 Failure
 -------
 
-With ``make signoff`` running signoff/empico.toml and signoff/empico_core.toml side by side,
-the CI run on a clean clone at commit 144d70c (2026-12-25) ended SIGNOFF FAIL: all three
-linearity runs had reached the 15 uA point and were still in the 20 uA point when signoff's
-30 minute time-out ended them. The whole run took 53 minutes of wall time and 378 CPU minutes.
+The CI run on a clean clone at commit 39c5e8f took 3072 s of wall time and 342 CPU minutes on
+eight cores, and each of its three linearity runs ended 27.7 to 28.5 minutes after it started,
+against signoff's 30 minute time-out. On a two-core machine the run would pass CI's limit of
+120 minutes. An earlier run with the configurations side by side (commit 144d70c) passed the
+time-out in all three linearity runs, so the configurations run one after the other.
 
 Cause
 -----
 
-Each configuration starts as many simulations as there are cores, so side by side sixteen ran
-on eight cores for the first quarter of an hour, and the linearity runs, the longest of the
-run, slowed by half again. In the CI run of 2026-12-24 (commit 4159d0f), with the two
-configurations one after the other, they took about 22 minutes each.
+Every window of the whole-circuit benches started from a supply ramp. A linearity point spent
+2.5 us of power-up and then up to 19 us of settling of the 2 pF input node at its own small
+time step before it read 3 to 8 periods, each search trial read three periods after 3 us, and
+every mismatch sample of core_recovery ran all eight start states. With the simulator's
+default truncation tolerance each latch flip also landed up to 3 ns off on a 2 ns step, so
+more periods were read than the figures needed.
 
 Fix
 ---
 
-``make signoff`` runs the configurations one after the other again. In the CI run at commit
-39c5e8f (2026-12-25) the whole run took 3072 s of wall time and 342 CPU minutes, and ended
-green; the three linearity runs ended 27.7 to 28.5 minutes after they started, so the margin
-to signoff's time-out is under two and a half minutes. The run stays over the specification's
-30 minute aim, and stands in signoff/pending as ci_time. The specification puts full
-linearity records on the model, which is not built yet.
+Each record of the whole-circuit benches starts powered, with the supplies, the input and the
+code already up, the input node settled at its operating point and the latch set by .ic, and
+the fixtures set trtol=1, which places each flip within 0.02% of a period. A search trial, the
+conversion read and the held drift read take the first whole period; linearity reads 1 to 3
+periods a point after the ramps have settled; the conversion read starts its 50 MHz clock just
+before its period. The mismatch samples of core_recovery run the dead-state upset and the
+three start states that were slowest to recover (5 and 0) or that defeated earlier detectors
+(6). No row, corner or sample was dropped.
+
+Single-thread CPU of the bench runs of signoff/empico.toml, measured on the core of commit
+7cc9a24 before and after the change: 80.9 minutes before, 29.1 minutes after (linearity 1222 to
+262 s, core_recovery 927 to 411 s, conversion 905 to 289 s, drift 701 to 229 s). The
+figures moved by up to 0.3% in gain, because the old reads carried the truncation error; every
+code and recovery flag stayed the same, and each new figure agrees within 0.01% in gain with
+the old bench rerun with trtol=1.
+
+With the core of this change (bank switches, q and qb split, Rz 36 um), the bank residue bench
+and the configuration for the passives crossings added, the whole CI run on a clean clone with
+an empty HOME took 611 s of wall time and 45.9 CPU minutes on eight cores (commit 75610e7), as
+.ci/run prints them. Its longest bench runs are the linearity runs, about 1.5 minutes each.

@@ -32,51 +32,60 @@ trimmed.
 
 ## Results
 
-The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone, commit 39c5e8f), in
-which `signoff run signoff/empico.toml` simulated every row with empico_core extracted from its
-layout (area 18562 um2, capacitance only) and the mirror, kick, buffer and standard cells from
-their schematics; the residual_dead_time row comes from `signoff run signoff/empico_core.toml`
-in the same CI run, on the core alone, extracted. signoff words a whole-circuit row "on the
-schematic" because the other blocks have no layout yet. Mismatch rows use 8 fixed-seed samples
-at tt. The limits are the specification's.
+The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
+commit 75610e7), in which `signoff run signoff/empico.toml` simulated every row with
+empico_core extracted from its layout (area 18438 um2, capacitance only) and the mirror, kick,
+buffer and standard cells from their schematics. residual_dead_time comes from
+`signoff run signoff/empico_core.toml` on the core alone, extracted, and linearity_passives
+from `signoff run signoff/empico_passives.toml`, in the same CI run. signoff words a
+whole-circuit row "on the schematic" because the other blocks have no layout yet. Mismatch
+rows use 8 fixed-seed samples at tt. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA, code from the transistor search at 27 C, 1.8 V) | 0.98 to 1.02 | 1.0019 | 1.0040 | 0.9984 |
-| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0012 | 1.0011 | 0.9970 |
-| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9974 to 1.0024 | | |
-| linearity (%), 0.1 to 10 uA | at most 2 | 0.81 | 1.81 | 0.49 |
-| linearity_typical (%, stretch) | at most 1 | 0.81 | | |
-| linearity_20ua (%, stretch) | at most 3 | 6.93 (missed) | 12.97 (missed) | 3.72 (missed) |
-| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.78 | 5.99 | 5.91 |
-| trim_top (%) | at least 3 | 21.3 | 17.7 | 25.0 |
-| trim_bottom (%) | at least 3 | 23.2 | 29.4 | 16.3 |
-| trim_step (%) | at most 1.2 | 0.945 | | |
-| startup (us after 1.71 V) | at most 5 | 0.63 | 0.19 | 1.15 |
-| startup_mismatch (us, worst of 8) | at most 5 | 1.07 | | |
-| supply_current (uA at 10 uA input) | at most 80 | 36.0 | | |
+| gain (MHz/uA at 27 C and 1.8 V, code from the transistor search) | 0.98 to 1.02 | 1.0018 | 0.9978 | 0.9993 |
+| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0017 | 1.0006 | 0.9998 |
+| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9972 to 1.0035 | | |
+| linearity (%), 0.1 to 10 uA | at most 2 | 0.74 | 1.27 | 0.77 |
+| linearity_typical (%, stretch) | at most 1 | 0.74 | | |
+| linearity_20ua (%, stretch) | at most 3 | 3.19 (missed) | 4.93 (missed) | 1.78 |
+| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.94 | 6.19 | 5.79 |
+| trim_top (%) | at least 3 | 19.0 | 16.2 | 22.3 |
+| trim_bottom (%) | at least 3 | 24.2 | 29.9 | 17.5 |
+| trim_step (%) | at most 1.2 | 0.938 | | |
+| startup (us after 1.71 V) | at most 5 | 0.67 | 0.19 | 1.22 |
+| startup_mismatch (us, worst of 8) | at most 5 | 0.80 | | |
+| supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
 | agreement (%) | at most 1 | not built | not built | not built |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
-| residual_dead_time (ns, own row, signoff/empico_core.toml, magnitude) | at most 0.3 | 0.138 | 0.140 | 0.009 |
-| reset_at_flip (nA, own row) | at most 10 | 0.051 | 0.050 | 0.086 |
+| residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.166 | 0.261 | 0.042 |
+| reset_at_flip (nA, own row) | at most 10 | 0.051 | 0.049 | 0.081 |
 | dead_state_recovery (own row) | 1 | 1 | 1 | 1 |
-| dead_state_recovery_mismatch (own row, 8 samples) | 1 | 1 in every sample | | |
-| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 27.1 | 17.3 | 69.1 |
+| dead_state_recovery_mismatch (own row, states 5, 0 and 6, 8 samples) | 1 | 1 in every sample | | |
+| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 27.0 | 15.4 | 68.4 |
+| bank_residue (%, own row, 20 uA, code 0) | at most 1 | 0.12 | 0.41 | 0.22 |
 
-The supply bench at tt reads 3.5 uA at 0.1 uA input, 7.0 uA at 1 uA and 36.0 uA at 10 uA,
-of which the mirror's branches draw 2.0 uA. In the dark, with both ramps discharged, the core
-draws 1.4 uA at tt (1.3 and 1.6 uA at ss_cold and ff_hot, dark_supply bench). The search picks
-code 22 at tt, 16 at ss_cold and 31 at ff_hot, where the untrimmed gain at code 32 is 0.929,
-0.873 and 0.991 MHz/uA. Above full scale the gain rises: at 15 uA it reads 1.017 (ff_hot),
-1.042 (tt) and 1.080 (ss_cold) MHz/uA, and at 20 uA 1.053, 1.111 and 1.215, so the 20 uA
-stretch row is missed at every corner.
+| Row | Limit | ff_hot_passives_high | ss_cold_passives_low |
+|---|---|---|---|
+| linearity_passives (%, own row, signoff/empico_passives.toml) | at most 2 | 1.22 | 1.72 |
+
+At the other crossings of the specification's ranges the linearity error reads 0.77% at sf,
+0.90% at fs, 0.83% at ss, 85 C, 1.71 V, 0.78% at ff, 85 C, 1.71 V with passives low and
+0.66% at ss, -40 C, 1.89 V with passives high (`make -j8 crossings` on the tree of commit
+0d9a952, extracted core, doc/crossings.rst).
+
+The supply bench at tt reads 3.4 uA at 0.1 uA input, 6.4 uA at 1 uA and 32.6 uA at 10 uA. The
+search picks code 20 at tt, 9 for the ss process and 38 for the ff process at 27 C and 1.8 V,
+where the untrimmed gain at code 32 is 0.916, 0.814 and 1.034 MHz/uA; at the full ss_cold and
+ff_hot corners it picks 15 and 28. The bank keeps 0.20, 0.02 and 0.12% of its peak at 1, 10
+and 20 uA at tt, and 0.02, 0.33 and 0.41% at ss_cold, when its reset lets go (core_bank, code
+0). Above full scale the gain rises, so the 20 uA stretch row is missed at tt and ss_cold.
 
 signoff/pending lists what is open: the logic, flow and model rows that wait for empico_cal and
-the model, the residual dead time at three crossings, the review of the changed core, and the
-CI time. The whole CI run took 3072 s (51 minutes) of wall time and 342 CPU minutes on eight cores, over
-the 30 minute aim; its longest runs, the three linearity runs, ended 27.7 to 28.5 minutes after
-they started, close to signoff's 30 minute time-out (doc/notes/ci_time.rst). The crossings outside CI are in doc/crossings.rst.
+the model, and the core's own residual dead time at four crossings, where whole-circuit
+linearity is met (doc/crossings.rst). The whole CI run took 611 s of wall time and 45.9 CPU
+minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
 
 ## Blocks
 
@@ -135,8 +144,11 @@ that needs a code runs the same search (benches/search.ctl) at 1 uA. The period 
 the ramp capacitance, so 1/gain is a straight line in the code: the gains at codes 32 and 0
 place the line, the code where it meets 1 MHz/uA is simulated next, and the search then steps
 one code at a time until it holds neighbours either side of 1 MHz/uA and keeps the closer. It
-takes four trials at most corners and never more than eight. The drift bench stops after the
-third trial, because a code either side of the closest does not change the drift.
+takes four trials at most corners and never more than eight. Each trial starts powered, with
+the supply, input and code already up, the input node settled and the latch set, and reads the
+first whole period of fout. The drift bench stops after the third trial, because a code either
+side of the closest does not change the drift. The other whole-circuit reads start powered in
+the same way, except start-up, which needs the supply ramp.
 The core's dead-time bench (benches/core_deadtime.sp) runs the core alone and takes the code
 where the line through codes 32 and 0 meets 1 MHz/uA, after two trials, with no steps after
 them.
