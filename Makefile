@@ -8,12 +8,18 @@ BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_recovery core_deadtim
 CROSSINGS := sf fs ss_hot ff_hot_low_supply ss_cold_high_supply ff_hot_passives_high ss_cold_passives_low
 RAMPS := ramp_1us ramp_100us ramp_1ms
 
-.PHONY: all deps build layout layout_png sim test unit signoff pending blocks crossings clean
+.PHONY: all deps build layout model layout_png sim test unit signoff pending blocks crossings clean
 
 all: build
 
-build: layout
+build: layout model
 	$(PYTHON) scripts/trim_array.py --check --netlist ip/empico_core.spice
+
+model: build/model/empico.osdi
+
+build/model/empico.osdi: model/empico.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # the script runs in build/layout, where save and gds write leave their files
 layout:
@@ -33,6 +39,7 @@ deps:
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
+	sh tests/logic/run_logic.sh
 
 # the configurations run one after the other: side by side, each at full width, they overload
 # the cores and the linearity runs pass signoff's 30 minute time-out (doc/notes/ci_time.rst)

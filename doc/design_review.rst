@@ -202,7 +202,7 @@ The extracted core was read in CI on a clean clone (commit 7cc9a24), with its wa
 10 uA at tt and the linearity bench at the crossings. One reviewer with no part in the design
 read the specification and the changed core and worked the cases by hand from the kit's
 parameters, and each finding was checked by simulation before it was kept. That reading stands
-for the review of the changed core. E4 is carried by the model, which is not built yet.
+for the review of the changed core. E4 is carried by the model.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +247,9 @@ for the review of the changed core. E4 is carried by the model, which is not bui
        the transistors give 1.81%, and agreement at 1 uA alone cannot show it.
      - medium
      - The model takes the dead time at 0.1, 1 and 10 uA from the core and interpolates it in
-       log I, and its agreement is printed at 0.1 and 10 uA too. The model is not built yet.
-     - calibration bench, not built yet (signoff/pending, model)
+       log I, and its agreement is printed at 0.1 and 10 uA too.
+     - calibration bench (agreement_0p1ua_signed_pct, agreement_10ua_signed_pct) at every
+       corner; agreement row at 1 uA
    * - E5
      - The comments of Rz and of the reset drivers told the history of the attempts.
      - low

@@ -61,3 +61,18 @@ Kick timer after a supply ramp
   period-averaged supply current fell from 7.18 to 7.00 uA by 10 us. The supply, search and
   linearity reads start powered, with the input node settled and the latch set by .ic, so
   they see neither the ramp nor the timer.
+
+Logic bridges
+  An adc_bridge passes x to Icarus for an input between in_low and in_high, and a step from 0
+  to x counts as a posedge, so a clock clocked the logic twice an edge and its state went to x.
+  The calibration deck sets both thresholds to vdd/2. In a d_cosim instance a vector port maps
+  from its declared left bit, so empico_cal sits in a wrapper with one input and one output
+  vector, trim5 first.
+
+Model parameters and functions
+  OpenVAF has no log10; in Verilog-A log is already base 10. The model bounds its time step to
+  a fraction of a period, because nothing else held the step on the edges of fout.
+
+Unknown values in Icarus 13
+  $isunknown on a concatenation read true inside an if even with every bit known. The testbench
+  of empico_cal gathers its outputs on one wire first.

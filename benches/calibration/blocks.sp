@@ -1,0 +1,77 @@
+* model parameters measured on the core and the mirror: ramp capacitance per code, trip point,
+* dead time at 0.1, 1 and 10 uA, and mirror ratio at 1 uA
+.param iset=1u code=0 ramp=1u
+
+* mirror alone at 1 uA, its output held where the steering switch holds it
+.param iph_mirror=1u
+xpd_mirror ipd_mirror 0 empico_photodiode iph={iph_mirror}
+xmirror_alone vdd 0 ipd_mirror iout_mirror empico_mirror
+vprobe_mirror iout_mirror hold_mirror 0
+vhold_mirror hold_mirror 0 1.05
+
+* ramp 1 charging from 0 V, its bank empty, the latch set
+.ic v(q)=0 v(qb)={vdd} v(xcore.ramp1)=0 v(xcore.ramp2)=0 v(xcore.bank1)=0 v(xcore.bank2)=0
+
+.control
+alterparam powered = 1
+reset
+
+* mirror ratio
+op
+let ratio = i(vprobe_mirror)/i(v.xpd_mirror.vprobe)
+echo "mirror_ratio = $&ratio"
+
+* charge per volt on ramp 1 from 0.1 to 0.7 V at 1 uA, at code 0 and each bit alone
+foreach point 0 1 2 4 8 16 32
+  alterparam code = $point
+  alterparam iset = 1u
+  reset
+  save xcore.ramp1 vprobe#branch
+  tran 1n 0.9u 0 1n
+  meas tran charge_low when v(xcore.ramp1)=0.1 rise=1
+  meas tran charge_high when v(xcore.ramp1)=0.7 rise=1
+  meas tran charge_current avg i(vprobe) from=$&charge_low to=$&charge_high
+  let capacitance = charge_current*(charge_high - charge_low)/0.6
+  echo "capacitance_code_{$point} = $&capacitance"
+end
+
+* trip point from a slow ramp: ramp 1's highest voltage in the 200 ns before qb falls
+alterparam code = 32
+alterparam iset = 0.1u
+reset
+save q qb vdd xcore.ramp1
+tran 2n 8u 0 2n
+let qbn = v(qb)/v(vdd)
+meas tran trip_flip when qbn=0.5 fall=1
+let trip_from = trip_flip - 200e-9
+meas tran trip_v max v(xcore.ramp1) from=$&trip_from to=$&trip_flip
+echo "trip_v = $&trip_v"
+
+* whole periods of q at code 32; the first periods at 10 uA are skipped while the ramps settle
+foreach point 0.1 1 10
+  alterparam iset = {$point}u
+  reset
+  save q vdd vprobe#branch
+  if $point = 10
+    tran 0.1n 1.2u 0 0.1n
+    let first = 4
+    let last = 7
+  else
+    let stop = 2.4u / $point
+    let largest_step = 1n
+    if $point = 0.1
+      let largest_step = 2n
+    end
+    tran $&largest_step $&stop 0 $&largest_step
+    let first = 1
+    let last = 2
+  end
+  let qn = v(q)/v(vdd)
+  meas tran period_first when qn=0.5 rise=$&first
+  meas tran period_last when qn=0.5 rise=$&last
+  meas tran period_current avg i(vprobe) from=$&period_first to=$&period_last
+  let period = (period_last - period_first)/(last - first)
+  echo "period_{$point}ua = $&period"
+  echo "period_current_{$point}ua = $&period_current"
+end
+.endc

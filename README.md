@@ -96,6 +96,8 @@ minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_t
 | empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering switches, ramp and bank reset switches, NOR2 latch, dead-state detector; drawn, and simulated from its extraction |
 | empico_kick | ip/empico_kick.spice | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current |
 | empico_buffer | ip/empico_buffer.spice | vdd vss in out | two inverters from q to the flip-flop's D pin |
+| empico_cal | rtl/empico_cal.sv | clk rst_n start fout trim[5:0] busy done stalled | calibration logic: fout synchroniser, period timer, successive-approximation search with one rounding window, trim register |
+| empico (model) | model/empico.va | vdd vss ipd trim0..trim5 fout | Verilog-A phase integrator for the calibration records, compiled by OpenVAF |
 
 The trim arrays inside empico_core are typed out by scripts/trim_array.py, and `make build`
 fails when the netlist and the script disagree.
@@ -123,24 +125,68 @@ the two crossings of passives against transistors. `make layout_png` redraws doc
 
 ## Running it
 
-The project needs ngspice (45 was used), Magic (8.3 was used), the SKY130A PDK at `$PDK_ROOT`, Python 3 with pytest,
-and `signoff`, the sign-off tool that judges every figure against the specification's limits.
+The project needs ngspice (45 was used, with d_cosim and its Icarus library), Magic (8.3 was
+used), OpenVAF, Icarus Verilog (13 was used), the SKY130A PDK at `$PDK_ROOT`, Python 3 with
+pytest, and `signoff`, the sign-off tool that judges every figure against the specification's limits.
 The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
-| `make test` | builds, runs the unit tests, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
+| `make test` | builds, runs the unit tests and the testbench of empico_cal, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
 | `make -j8 crossings` | block benches, trim_range and linearity at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
+| `make model` | compiles model/empico.va into build/model/empico.osdi with OpenVAF |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
-Until the calibration logic (empico_cal) and the model exist, the calibration bench takes
-its trim code from a search on the transistors at 27 C and 1.8 V, and prints so. Every bench
-that needs a code runs the same search (benches/search.ctl) at 1 uA. The period is linear in
+## Calibration
+
+empico_cal sets the trim code at start-up. It synchronises fout with two flops, counts 50 MHz
+clocks over 32 fout periods (1600 counts at 1.00 MHz, 0.06% a count) after skipping one period
+after each code change, and searches the six bits from the MSB, keeping a bit while the count is
+below 1600. One rounding window then keeps the nearer to 1600 of codes k and k+1, a tie keeping
+k; there is none at 63, and the code saturates at 0 and 63. The trim register resets to code 32.
+busy is high during a search and done stays high after it. A fout that stops for 4096 clocks
+ends the search with stalled and done high and the trim back at 32. A search takes seven windows,
+about 237 us at 1.00 MHz.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz calibration clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | a rising edge starts a search when not busy |
+| fout | in | converter output, asynchronous |
+| trim[5:0] | out | trim code to the core |
+| busy | out | high during a search |
+| done | out | high from the end of a search to the next start |
+| stalled | out | high after a search ended on a stopped fout |
+
+The model (model/empico.va, compiled by OpenVAF into build/model/empico.osdi) is a smooth phase
+integrator with no events: f = I / (2 (C(code) Vt + I td(I))), where I is the input current times
+the mirror ratio, C(code) the capacitance at code 0 plus the capacitance of each bit switched in,
+and td(I) the dead time interpolated in log I between 0.1, 1 and 10 uA. Its output is a tanh of
+the sine of the phase.
+
+The calibration bench (benches/calibration.py) runs at each corner, and at 27 C and 1.8 V for the
+gain row. It measures the model's parameters on the blocks: the ramp's charge per volt from 0.1
+to 0.7 V at code 0 and with each bit alone, the trip point from a slow ramp on the latch, the
+dead time at 0.1, 1 and 10 uA as the core's half period less C(32) Vt / I, and the mirror ratio
+from the mirror alone. None is fitted to the converter's frequency. It writes the model card,
+runs empico_cal in Icarus through d_cosim around the model with 1 uA applied, and simulates the
+whole circuit on transistors at the code that empico_cal picked. It prints the gain on the
+transistors, the agreement of the model with them at 1 uA (and, under names that no row uses, at
+0.1 and 10 uA), the untrimmed gain at code 32, the code, the dead times, the model's error
+against its closed form, and the code and trimmed gain of two more searches around the model
+with its code-0 capacitance moved so that the target lies just inside each end of the trim range
+(codes 0.4 and 62.6).
+
+## Searches on the transistors
+
+The benches that need a code on the transistors (conversion, drift, linearity) run the same
+search (benches/search.ctl) at 1 uA. The period is linear in
 the ramp capacitance, so 1/gain is a straight line in the code: the gains at codes 32 and 0
 place the line, the code where it meets 1 MHz/uA is simulated next, and the search then steps
 one code at a time until it holds neighbours either side of 1 MHz/uA and keeps the closer. It
@@ -162,6 +208,8 @@ them.
 | signoff/ | the specification's limits (copy of the lock), the configuration, and pending |
 | crossings/ | configuration of the corners outside CI |
 | scripts/ | generators of the netlists' regular parts |
-| tests/ | unit tests of the measurements, and planted faults in tests/faults/ |
+| rtl/ | the calibration logic |
+| model/ | the Verilog-A model |
+| tests/ | unit tests of the measurements, the testbench of empico_cal in tests/logic/, and planted faults in tests/faults/ |
 | layout/ | the Magic script that draws empico_core |
 | doc/ | design review, crossings, notes on design failures in doc/notes/, and plots in doc/plots/ |
