@@ -43,3 +43,7 @@ With the core of this change (bank switches, q and qb split, Rz 36 um), the bank
 and the configuration for the passives crossings added, the whole CI run on a clean clone with
 an empty HOME took 611 s of wall time and 45.9 CPU minutes on eight cores (commit 75610e7), as
 .ci/run prints them. Its longest bench runs are the linearity runs, about 1.5 minutes each.
+
+The calibration bench that runs empico_cal around the model (six runs of about 2.5 CPU minutes)
+and the planted mirror fault brought the whole run to 697 s of wall time and 58.2 CPU minutes
+(commit 4f1d8ae).

@@ -33,7 +33,7 @@ trimmed.
 ## Results
 
 The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
-commit 75610e7), in which `signoff run signoff/empico.toml` simulated every row with
+commit 4f1d8ae), in which `signoff run signoff/empico.toml` simulated every row with
 empico_core extracted from its layout (area 18438 um2, capacitance only) and the mirror, kick,
 buffer and standard cells from their schematics. residual_dead_time comes from
 `signoff run signoff/empico_core.toml` on the core alone, extracted, and linearity_passives
@@ -43,7 +43,7 @@ rows use 8 fixed-seed samples at tt. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA at 27 C and 1.8 V, code from the transistor search) | 0.98 to 1.02 | 1.0018 | 0.9978 | 0.9993 |
+| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0019 | 0.9979 | 1.0050 |
 | function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0017 | 1.0006 | 0.9998 |
 | function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9972 to 1.0035 | | |
 | linearity (%), 0.1 to 10 uA | at most 2 | 0.74 | 1.27 | 0.77 |
@@ -56,7 +56,8 @@ rows use 8 fixed-seed samples at tt. The limits are the specification's.
 | startup (us after 1.71 V) | at most 5 | 0.67 | 0.19 | 1.22 |
 | startup_mismatch (us, worst of 8) | at most 5 | 0.80 | | |
 | supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
-| agreement (%) | at most 1 | not built | not built | not built |
+| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.057 | 0.072 | 0.110 |
+| model_closed_form (%, own row, model alone at 0.1, 1 and 10 uA) | at most 0.05 | 0.0004 | 0.0003 | 0.0005 |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
 | residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.166 | 0.261 | 0.042 |
@@ -76,15 +77,32 @@ At the other crossings of the specification's ranges the linearity error reads 0
 0d9a952, extracted core, doc/crossings.rst).
 
 The supply bench at tt reads 3.4 uA at 0.1 uA input, 6.4 uA at 1 uA and 32.6 uA at 10 uA. The
-search picks code 20 at tt, 9 for the ss process and 38 for the ff process at 27 C and 1.8 V,
-where the untrimmed gain at code 32 is 0.916, 0.814 and 1.034 MHz/uA; at the full ss_cold and
-ff_hot corners it picks 15 and 28. The bank keeps 0.20, 0.02 and 0.12% of its peak at 1, 10
-and 20 uA at tt, and 0.02, 0.33 and 0.41% at ss_cold, when its reset lets go (core_bank, code
-0). Above full scale the gain rises, so the 20 uA stretch row is missed at tt and ss_cold.
+bank keeps 0.20, 0.02 and 0.12% of its peak at 1, 10 and 20 uA at tt, and 0.02, 0.33 and 0.41%
+at ss_cold, when its reset lets go (core_bank, code 0). Above full scale the gain rises, so the
+20 uA stretch row is missed at tt and ss_cold.
 
-signoff/pending lists what is open: the logic, flow and model rows that wait for empico_cal and
-the model, and the core's own residual dead time at four crossings, where whole-circuit
-linearity is met (doc/crossings.rst). The whole CI run took 611 s of wall time and 45.9 CPU
+Calibration, from the calibration bench in the same CI run: empico_cal around the model with
+1 uA applied, the gain on the transistors at its code, the model's dead time from the core and
+its agreement with the transistors. Each process is shown at 27 C and 1.8 V (the gain row) and
+at its full corner (the agreement row).
+
+| Condition | Untrimmed gain at code 32 (MHz/uA) | Code | Trimmed gain (MHz/uA) | td at 0.1 / 1 / 10 uA (ns) | Agreement at 0.1 / 1 / 10 uA (%) |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.916 | 20 | 1.0019 | 61.9 / 9.3 / 0.44 | -0.02 / -0.06 / +0.23 |
+| ss, 27 C, 1.8 V | 0.814 | 9 | 0.9979 | 77.4 / 11.1 / 0.04 | +0.01 / +0.02 / +1.39 |
+| ff, 27 C, 1.8 V | 1.034 | 37 | 1.0050 | 33.7 / 6.5 / 0.66 | -0.38 / -0.40 / -0.83 |
+| ss_cold | 0.864 | 15 | 1.0004 | 80.0 / 12.8 / 0.30 | -0.01 / -0.07 / +0.67 |
+| ff_hot | 0.974 | 28 | 0.9999 | 19.2 / 5.5 / 0.50 | -0.09 / -0.11 / -0.07 |
+
+The dead time here is what the core's half period holds beyond C(32) Vt / I, so it also carries
+the charge of the latch's slope-dependent delay. With the code-0 capacitance of the model moved
+so that the target lies just inside each end of the trim range, the search ends at code 0 or 1
+(trimmed gain 0.996 to 1.004 MHz/uA, untrimmed 0.76 to 0.84) and at code 63 (0.996 to 0.997,
+untrimmed 1.24 to 1.44) at every condition.
+
+signoff/pending lists what is open: the logic bench, the reset test, the flow rows and the
+datasheet, and the core's own residual dead time at four crossings, where whole-circuit
+linearity is met (doc/crossings.rst). The whole CI run took 697 s of wall time and 58.2 CPU
 minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
 
 ## Blocks
