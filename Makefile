@@ -8,7 +8,7 @@ BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_recovery core_deadtim
 CROSSINGS := sf fs ss_hot ff_hot_low_supply ss_cold_high_supply ff_hot_passives_high ss_cold_passives_low
 RAMPS := ramp_1us ramp_100us ramp_1ms
 
-.PHONY: all deps build layout model layout_png sim test unit signoff pending blocks crossings clean
+.PHONY: all deps build layout model layout_png datasheet sim test unit signoff pending blocks crossings clean
 
 all: build
 
@@ -30,6 +30,12 @@ layout:
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py --gds build/layout/empico_core.gds --out doc/plots/empico_core_layout.png
+
+# plots of the datasheet from the run folders of the last signoff run of signoff/empico.toml
+datasheet: model
+	@test -d build/signoff/empico/spec/calibration || { echo "datasheet: run make test first" >&2; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet_plots.py --spec build/signoff/empico/spec --out doc/plots
 
 sim: build
 	$(SIGNOFF) sim signoff/empico.toml conversion --corner tt --samples 0

@@ -1,0 +1,341 @@
+empico datasheet
+================
+
+empico is a current-to-frequency converter for the light channel of an ambient-light sensor on
+SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA, trimmed
+at start-up by its calibration logic empico_cal to within 2% at every process corner, from 1.71
+to 1.89 V and -40 to 85 C.
+
+The input current is mirrored onto two MIM ramp capacitors that charge in turn. Each ramp ends
+when it crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that
+ramp and steers the current to the other one. A resistor Rz in series with each ramp bank leads
+the latch by Rz C and cancels its dead time. A 6-bit binary MIM array on each ramp trims the
+capacitance, and empico_cal sets the code by timing 32 output periods against a 50 MHz clock
+while a reference current of 1 uA is applied.
+
+Unless a figure says otherwise it comes from the CI run of 2026-12-25 on a clean clone, commit
+4f1d8ae (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
+signoff/empico_passives.toml), with empico_core extracted from its layout (capacitance only)
+and the mirror, kick, buffer and standard cells simulated from their schematics. The sign-off
+tool words such whole-circuit figures "on the schematic", because only the core is drawn.
+
+Pins
+----
+
+.. list-table:: empico
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - ipd
+     - in
+     - photodiode cathode; the current drawn from this pin is the input
+   * - trim0 .. trim5
+     - in
+     - trim code, trim5 the MSB; a higher code adds ramp capacitance and lowers the gain
+   * - fout
+     - out
+     - square wave at 1.00 MHz per uA, driving one sky130_fd_sc_hd flip-flop input
+
+.. list-table:: empico_cal
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 50 MHz calibration clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low; trim resets to 32
+   * - start
+     - in
+     - a rising edge starts a search when not busy
+   * - fout
+     - in
+     - converter output, synchronised by two flops
+   * - trim[5:0]
+     - out
+     - trim code to empico
+   * - busy
+     - out
+     - high during a search (seven windows, about 237 us at 1.00 MHz)
+   * - done
+     - out
+     - high from the end of a search to the next start
+   * - stalled
+     - out
+     - high after a search ended on a fout that stopped for 4096 clocks; trim is then 32
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input current
+     - 0.1 to 10 uA (specified), up to 20 uA (stretch)
+   * - Photodiode
+     - 2 pF of junction capacitance at ipd
+   * - Calibration
+     - 1 uA reference current and a 50 MHz clock during the search
+
+Characteristics
+---------------
+
+Rows of the specification and of the project (own), with the limit and the figure at each
+corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_hot is ff,
+1.89 V, 85 C with passives low. Mismatch rows use 8 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+   * - gain at 27 C, 1.8 V, code from empico_cal (MHz/uA)
+     - 0.98 to 1.02
+     - 1.0019
+     - 0.9979
+     - 1.0050
+     - extracted core
+   * - function (MHz/uA at 1 uA, searched code, clock running)
+     - 0.98 to 1.02
+     - 1.0017
+     - 1.0006
+     - 0.9998
+     - extracted core
+   * - function_mismatch (MHz/uA)
+     - 0.98 to 1.02
+     - 0.9972 to 1.0035
+     -
+     -
+     - extracted core
+   * - linearity, 0.1 to 10 uA (%)
+     - at most 2
+     - 0.74
+     - 1.27
+     - 0.77
+     - extracted core
+   * - linearity_typical (%, stretch)
+     - at most 1
+     - 0.74
+     -
+     -
+     - extracted core
+   * - linearity_20ua (%, stretch)
+     - at most 3
+     - 3.19 (missed)
+     - 4.93 (missed)
+     - 1.78
+     - extracted core
+   * - drift, worst of six supply and temperature points (%)
+     - at most 10
+     - 5.94
+     - 6.19
+     - 5.79
+     - extracted core
+   * - trim_top (%)
+     - at least 3
+     - 19.0
+     - 16.2
+     - 22.3
+     - extracted core
+   * - trim_bottom (%)
+     - at least 3
+     - 24.2
+     - 29.9
+     - 17.5
+     - extracted core
+   * - trim_step (%)
+     - at most 1.2
+     - 0.938
+     -
+     -
+     - extracted core
+   * - startup after 1.71 V on a 10 us ramp (us)
+     - at most 5
+     - 0.67
+     - 0.19
+     - 1.22
+     - extracted core
+   * - startup_mismatch (us)
+     - at most 5
+     - 0.80
+     -
+     -
+     - extracted core
+   * - supply_current at 10 uA (uA)
+     - at most 80
+     - 32.6
+     -
+     -
+     - extracted core
+   * - agreement, model against transistors at 1 uA (%)
+     - at most 1
+     - 0.057
+     - 0.072
+     - 0.110
+     - model and extracted core
+   * - model_closed_form (%, own)
+     - at most 0.05
+     - 0.0004
+     - 0.0003
+     - 0.0005
+     - model
+   * - linearity_passives (%, own, ff_hot_passives_high and ss_cold_passives_low)
+     - at most 2
+     - 1.22 and 1.72
+     -
+     -
+     - extracted core
+   * - mirror_ratio (%, own)
+     - at most 0.3
+     - 0.021
+     - 0.074
+     - 0.026
+     - schematic
+   * - mirror_ratio_mismatch (%, own)
+     - at most 0.3
+     - 0.126
+     -
+     -
+     - schematic
+   * - residual_dead_time (ns, own)
+     - at most 0.3
+     - 0.166
+     - 0.261
+     - 0.042
+     - extracted core
+   * - reset_at_flip (nA, own)
+     - at most 10
+     - 0.051
+     - 0.049
+     - 0.081
+     - extracted core
+   * - dead_state_recovery (own)
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted core
+   * - dark_supply, a ramp held anywhere (uA, own)
+     - at most 80
+     - 27.0
+     - 15.4
+     - 68.4
+     - extracted core
+   * - bank_residue at 20 uA (%, own)
+     - at most 1
+     - 0.12
+     - 0.41
+     - 0.22
+     - extracted core
+
+The logic rows (logic_bench, logic_reset) and the flow rows of empico_cal are listed in
+signoff/pending until their benches run in CI.
+
+Calibration
+-----------
+
+From the calibration bench of the same run. empico_cal runs in Icarus through d_cosim around the
+Verilog-A model, whose capacitance, trip point, dead time and mirror ratio are measured on the
+core and the mirror at the same corner, and the gain is then simulated on the transistors at
+the code it picks. The dead time is the core's half period less C(32) Vt / I.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Untrimmed gain at code 32 (MHz/uA)
+     - Code
+     - Trimmed gain (MHz/uA)
+     - Dead time at 0.1, 1, 10 uA (ns)
+   * - tt, 27 C, 1.8 V
+     - 0.916
+     - 20
+     - 1.0019
+     - 61.9, 9.3, 0.44
+   * - ss, 27 C, 1.8 V
+     - 0.814
+     - 9
+     - 0.9979
+     - 77.4, 11.1, 0.04
+   * - ff, 27 C, 1.8 V
+     - 1.034
+     - 37
+     - 1.0050
+     - 33.7, 6.5, 0.66
+   * - ss_cold
+     - 0.864
+     - 15
+     - 1.0004
+     - 80.0, 12.8, 0.30
+   * - ff_hot
+     - 0.974
+     - 28
+     - 0.9999
+     - 19.2, 5.5, 0.50
+
+With the model's code-0 capacitance moved so that the target lies just inside either end of
+the trim range, the search ends at code 0 or 1 and at code 63, within 0.45% of 1 MHz/uA at
+every condition.
+
+Supply current
+--------------
+
+At tt, from the supply bench (vdd pin, input current included): 3.4 uA at 0.1 uA input,
+6.4 uA at 1 uA and 32.6 uA at 10 uA, of which 2.0 uA are the mirror's replica and bias
+branches. In the dark, with both ramps discharged, the core draws 1.25 uA at tt, 1.19 uA at
+ss_cold and 1.44 uA at ff_hot (dark_supply bench). The calibration logic's supply is not
+included.
+
+Period jitter
+-------------
+
+No period jitter estimate has been made yet. ngspice's devices are silent in transient, so it
+is to come from .noise on the ramp node and the latch input; it stands in signoff/pending.
+
+Plots
+-----
+
+``make datasheet`` redraws the plots below from the run folders of the last ``make test``
+(build/signoff/empico/spec) and from long records of the model with the tt card of that run.
+
+.. figure:: plots/linearity.png
+
+   Frequency and its error against the best-fit line through the origin, 0.1 to 20 uA, at tt:
+   the model's long record at the code that empico_cal picked, with the linearity bench's points
+   on the transistors.
+
+.. figure:: plots/gain_code.png
+
+   Gain against trim code at 1 uA and tt: the model's closed form with the trim_step bench's
+   points on the core.
+
+.. figure:: plots/drift.png
+
+   Gain change against temperature at 1.71 and 1.89 V with the 27 C, 1.8 V code held, tt.
+
+.. figure:: plots/startup.png
+
+   fout on a 10 us supply ramp at 1 uA, tt; the vertical line is the instant the source
+   reaches 1.71 V.
+
+.. figure:: plots/empico_core_layout.png
+
+   Layout of empico_core, 18438 um2.

@@ -32,6 +32,9 @@ trimmed.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row with its
+figure at each corner, the calibration at each corner and the main curves.
+
 The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
 commit 4f1d8ae), in which `signoff run signoff/empico.toml` simulated every row with
 empico_core extracted from its layout (area 18438 um2, capacitance only) and the mirror, kick,
@@ -101,7 +104,7 @@ so that the target lies just inside each end of the trim range, the search ends 
 untrimmed 1.24 to 1.44) at every condition.
 
 signoff/pending lists what is open: the logic bench, the reset test, the flow rows and the
-datasheet, and the core's own residual dead time at four crossings, where whole-circuit
+datasheet's jitter estimate, and the core's own residual dead time at four crossings, where whole-circuit
 linearity is met (doc/crossings.rst). The whole CI run took 697 s of wall time and 58.2 CPU
 minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
 
@@ -157,6 +160,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make -j8 crossings` | block benches, trim_range and linearity at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
 | `make model` | compiles model/empico.va into build/model/empico.osdi with OpenVAF |
+| `make datasheet` | redraws the datasheet's plots from the last `make test` (installs matplotlib if missing) |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
