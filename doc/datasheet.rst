@@ -307,8 +307,31 @@ included.
 Period jitter
 -------------
 
-No period jitter estimate has been made yet. ngspice's devices are silent in transient, so it
-is to come from .noise on the ramp node and the latch input; it stands in signoff/pending.
+ngspice's devices are silent in transient, so the jitter is an estimate from .noise (jitter
+bench, ``signoff sim signoff/empico.toml jitter`` on the tree of commit 4a6ca31). The noise of
+the current that leaves the mirror, photodiode and mirror together, is integrated over each half
+period on the ramp node, 10 Hz up, and two independent halves make a period. The latch's own
+input noise is not included in this estimate.
+
+.. list-table:: RMS period jitter, ps (ppm of the period)
+   :header-rows: 1
+
+   * - Input
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1 uA
+     - 3500 (350)
+     - 2970 (297)
+     - 4180 (418)
+   * - 1 uA
+     - 339 (339)
+     - 348 (348)
+     - 362 (362)
+   * - 10 uA
+     - 40.1 (401)
+     - 40.0 (400)
+     - 40.5 (405)
 
 Plots
 -----

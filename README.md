@@ -104,7 +104,7 @@ so that the target lies just inside each end of the trim range, the search ends 
 untrimmed 1.24 to 1.44) at every condition.
 
 signoff/pending lists what is open: the logic bench, the reset test, the flow rows and the
-datasheet's jitter estimate, and the core's own residual dead time at four crossings, where whole-circuit
+latch input's noise in the datasheet's jitter estimate, and the core's own residual dead time at four crossings, where whole-circuit
 linearity is met (doc/crossings.rst). The whole CI run took 697 s of wall time and 58.2 CPU
 minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
 
