@@ -308,7 +308,7 @@ Period jitter
 -------------
 
 ngspice's devices are silent in transient, so the jitter is an estimate from .noise (jitter
-bench, ``signoff sim signoff/empico.toml jitter`` on the tree of commit 4a6ca31). The noise of
+bench, ``signoff sim signoff/empico.toml jitter`` at commit 9770a5a). The noise of
 the current that leaves the mirror, photodiode and mirror together, is integrated over each half
 period on the ramp node, 10 Hz up, and two independent halves make a period. The latch's own
 input noise is not included in this estimate.
