@@ -1,0 +1,24 @@
+current_design empico_cal
+
+set period 20.0
+create_clock -name clk -period $period [get_ports clk]
+
+# ports
+set inputs [get_ports {rst_n start fout}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
+set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
+set_input_delay -clock clk -min 0.0 $inputs
+set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+set_load 0.01 [all_outputs]
+
+# fout is asynchronous to clk and feeds only the first stage of its two-flop synchroniser, so
+# the path into that stage is false. rst_n and start change seldom and keep their input delay.
+set_false_path -from [get_ports fout]
+
+# design rules
+set_max_fanout 16 [current_design]
+
+# 5% on-chip variation at both corners
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
