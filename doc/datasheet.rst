@@ -246,8 +246,37 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - 0.22
      - extracted core
 
-The logic rows (logic_bench, logic_reset) and the flow rows of empico_cal are listed in
-signoff/pending until their benches run in CI.
+.. list-table:: empico_cal
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - logic_bench, failed cases of 10 around the model
+     - 0
+     - LOGIC_FAIL
+     - model and Icarus
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - LOGIC_X
+     - Icarus
+   * - flow_setup_slack, worst of slow and fast with a 5% derate (ns)
+     - at least 0
+     - FLOW_SETUP
+     - routed sky130hd netlist
+   * - flow_hold_slack, worst of slow and fast with a 5% derate (ns)
+     - at least 0
+     - FLOW_HOLD
+     - routed sky130hd netlist
+   * - flow_violations, routing and design rules
+     - 0
+     - FLOW_VIOL
+     - routed sky130hd netlist
+
+empico_cal has CELLS standard cells (AREA um2 of cells) after the stock flow. start must be
+synchronous to clk, and the release of rst_n must meet the recovery time of its flip-flops,
+because neither input has a synchroniser of its own.
 
 Calibration
 -----------
@@ -308,12 +337,15 @@ Period jitter
 -------------
 
 ngspice's devices are silent in transient, so the jitter is an estimate from .noise (jitter
-bench, ``signoff sim signoff/empico.toml jitter`` at commit 9770a5a). The noise of
-the current that leaves the mirror, photodiode and mirror together, is integrated over each half
-period on the ramp node, 10 Hz up, and two independent halves make a period. The latch's own
-input noise is not included in this estimate.
+bench, ``signoff sim signoff/empico.toml jitter``, on the tree of the CI run named at the top).
+Two parts add in power. The noise of the current that charges the ramp node, photodiode and
+mirror together, is integrated over each half period, 10 Hz up, and two independent halves make
+a period. The ramp-side NOR of the latch, biased at its trip point with the wiring and gates
+that its output carries, gives an input-referred noise (output noise over the DC gain) of
+0.096 mV rms at tt, 0.067 mV at ss_cold and 0.130 mV at ff_hot, which the ramp's slope turns
+into time at each of the two crossings of a period.
 
-.. list-table:: RMS period jitter, ps (ppm of the period)
+.. list-table:: RMS period jitter, ps (ppm of the period), ramp current and latch together
    :header-rows: 1
 
    * - Input
@@ -321,17 +353,20 @@ input noise is not included in this estimate.
      - ss_cold
      - ff_hot
    * - 0.1 uA
-     - 3500 (350)
-     - 2970 (297)
-     - 4180 (418)
+     - 3600 (360)
+     - 3030 (303)
+     - 4310 (431)
    * - 1 uA
-     - 339 (339)
      - 348 (348)
-     - 362 (362)
+     - 353 (353)
+     - 377 (377)
    * - 10 uA
-     - 40.1 (401)
-     - 40.0 (400)
+     - 41.0 (410)
      - 40.5 (405)
+     - 41.9 (419)
+
+The current's noise dominates: the latch adds 82 ps at 1 uA at tt against 339 ps from the
+current.
 
 Plots
 -----

@@ -61,6 +61,11 @@ rows use 8 fixed-seed samples at tt. The limits are the specification's.
 | supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
 | agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.057 | 0.072 | 0.110 |
 | model_closed_form (%, own row, model alone at 0.1, 1 and 10 uA) | at most 0.05 | 0.0004 | 0.0003 | 0.0005 |
+| logic_bench (failed cases of 10, empico_cal around the model) | 0 | LOGIC_FAIL | | |
+| logic_reset (unknown outputs after reset, Icarus) | 0 | LOGIC_X | | |
+| flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | FLOW_SETUP | | |
+| flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | FLOW_HOLD | | |
+| flow_violations (routing, slew, capacitance, fanout, antenna) | 0 | FLOW_VIOL | | |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
 | residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.166 | 0.261 | 0.042 |
@@ -103,9 +108,8 @@ so that the target lies just inside each end of the trim range, the search ends 
 (trimmed gain 0.996 to 1.004 MHz/uA, untrimmed 0.76 to 0.84) and at code 63 (0.996 to 0.997,
 untrimmed 1.24 to 1.44) at every condition.
 
-signoff/pending lists what is open: the logic bench, the reset test, the flow rows and the
-latch input's noise in the datasheet's jitter estimate, and the core's own residual dead time at four crossings, where whole-circuit
-linearity is met (doc/crossings.rst). The whole CI run took 697 s of wall time and 58.2 CPU
+signoff/pending lists what is open: the core's own residual dead time at four crossings, where
+whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 697 s of wall time and 58.2 CPU
 minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
 
 ## Blocks
@@ -171,7 +175,9 @@ clocks over 32 fout periods (1600 counts at 1.00 MHz, 0.06% a count) after skipp
 after each code change, and searches the six bits from the MSB, keeping a bit while the count is
 below 1600. One rounding window then keeps the nearer to 1600 of codes k and k+1, a tie keeping
 k; there is none at 63, and the code saturates at 0 and 63. The trim register resets to code 32.
-busy is high during a search and done stays high after it. A fout that stops for 4096 clocks
+busy is high during a search and done stays high after it. start must be synchronous to clk,
+and the release of rst_n must meet the flip-flops' recovery time, because neither has a
+synchroniser of its own. A fout that stops for 4096 clocks
 ends the search with stalled and done high and the trim back at 32. A search takes seven windows,
 about 237 us at 1.00 MHz.
 
@@ -205,6 +211,25 @@ against its closed form, and the code and trimmed gain of two more searches arou
 with its code-0 capacitance moved so that the target lies just inside each end of the trim range
 (codes 0.4 and 62.6).
 
+## Logic bench and flow
+
+The logic bench (benches/logic.py) runs empico_cal in Icarus through d_cosim around the model
+with a synthetic card (dead time 0, ratio 1, Vt 0.8 V, 12 counts a code) in ten cases: the
+target in the middle, just inside and beyond each end of the trim range, exact ties in the
+rounding window after a kept and after a cleared last bit, a reset in the middle of a search,
+start while busy, and a fout that stops. It computes each expected code from the closed form
+and the counting rule, checks every window's count against it within one, and prints
+`failures`. The same run holds reset low with every input unknown, releases it in six ways and
+counts unknown or floating outputs over 5000 clocks in Icarus (`unknown_outputs`).
+tests/logic/run_logic.sh, run by `make unit`, checks empico_cal in Icarus against a behavioural
+converter in 22 cases.
+
+flow/run_flow.py takes empico_cal through the stock OpenROAD flow on sky130hd at a 20 ns clock
+with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, reads
+the routed design back with both corners loaded, and prints the worst setup and hold slack and
+the count of routing, slew, capacitance, fanout and antenna violations. fout's first
+synchroniser flop is a false path. Everything it writes goes to build/flow/.
+
 ## Searches on the transistors
 
 The benches that need a code on the transistors (conversion, drift, linearity) run the same
@@ -232,6 +257,7 @@ them.
 | scripts/ | generators of the netlists' regular parts |
 | rtl/ | the calibration logic |
 | model/ | the Verilog-A model |
+| flow/ | configuration and script of the stock OpenROAD flow for empico_cal |
 | tests/ | unit tests of the measurements, the testbench of empico_cal in tests/logic/, and planted faults in tests/faults/ |
 | layout/ | the Magic script that draws empico_core |
 | doc/ | design review, crossings, notes on design failures in doc/notes/, and plots in doc/plots/ |
