@@ -14,7 +14,7 @@ capacitance, and empico_cal sets the code by timing 32 output periods against a 
 while a reference current of 1 uA is applied.
 
 Unless a figure says otherwise it comes from the CI run of 2026-12-25 on a clean clone, commit
-4f1d8ae (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
+c127afe (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
 signoff/empico_passives.toml), with empico_core extracted from its layout (capacitance only)
 and the mirror, kick, buffer and standard cells simulated from their schematics. The sign-off
 tool words such whole-circuit figures "on the schematic", because only the core is drawn.
@@ -255,26 +255,26 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - Run
    * - logic_bench, failed cases of 10 around the model
      - 0
-     - LOGIC_FAIL
+     - 0
      - model and Icarus
    * - logic_reset, unknown outputs after reset
      - 0
-     - LOGIC_X
+     - 0
      - Icarus
    * - flow_setup_slack, worst of slow and fast with a 5% derate (ns)
      - at least 0
-     - FLOW_SETUP
+     - 9.70
      - routed sky130hd netlist
    * - flow_hold_slack, worst of slow and fast with a 5% derate (ns)
      - at least 0
-     - FLOW_HOLD
+     - 0.142
      - routed sky130hd netlist
    * - flow_violations, routing and design rules
      - 0
-     - FLOW_VIOL
+     - 0
      - routed sky130hd netlist
 
-empico_cal has CELLS standard cells (AREA um2 of cells) after the stock flow. start must be
+empico_cal has 578 standard cells (5255 um2 of cells, taps and fill aside) after the stock flow. start must be
 synchronous to clk, and the release of rst_n must meet the recovery time of its flip-flops,
 because neither input has a synchroniser of its own.
 

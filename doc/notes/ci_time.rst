@@ -47,3 +47,7 @@ an empty HOME took 611 s of wall time and 45.9 CPU minutes on eight cores (commi
 The calibration bench that runs empico_cal around the model (six runs of about 2.5 CPU minutes)
 and the planted mirror fault brought the whole run to 697 s of wall time and 58.2 CPU minutes
 (commit 4f1d8ae).
+
+The logic bench (about 1.5 CPU minutes), the stock flow of empico_cal (about 4 CPU minutes on
+two cores) and the planted logic fault brought it to 777 s of wall time and 69.0 CPU minutes
+(commit c127afe).

@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every ro
 figure at each corner, the calibration at each corner and the main curves.
 
 The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
-commit 4f1d8ae), in which `signoff run signoff/empico.toml` simulated every row with
+commit c127afe), in which `signoff run signoff/empico.toml` simulated every row with
 empico_core extracted from its layout (area 18438 um2, capacitance only) and the mirror, kick,
 buffer and standard cells from their schematics. residual_dead_time comes from
 `signoff run signoff/empico_core.toml` on the core alone, extracted, and linearity_passives
@@ -61,11 +61,11 @@ rows use 8 fixed-seed samples at tt. The limits are the specification's.
 | supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
 | agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.057 | 0.072 | 0.110 |
 | model_closed_form (%, own row, model alone at 0.1, 1 and 10 uA) | at most 0.05 | 0.0004 | 0.0003 | 0.0005 |
-| logic_bench (failed cases of 10, empico_cal around the model) | 0 | LOGIC_FAIL | | |
-| logic_reset (unknown outputs after reset, Icarus) | 0 | LOGIC_X | | |
-| flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | FLOW_SETUP | | |
-| flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | FLOW_HOLD | | |
-| flow_violations (routing, slew, capacitance, fanout, antenna) | 0 | FLOW_VIOL | | |
+| logic_bench (failed cases of 10, empico_cal around the model) | 0 | 0 | | |
+| logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | | |
+| flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 9.70 | | |
+| flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 0.142 | | |
+| flow_violations (routing, slew, capacitance, fanout, antenna) | 0 | 0 | | |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
 | residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.166 | 0.261 | 0.042 |
@@ -109,7 +109,7 @@ so that the target lies just inside each end of the trim range, the search ends 
 untrimmed 1.24 to 1.44) at every condition.
 
 signoff/pending lists what is open: the core's own residual dead time at four crossings, where
-whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 697 s of wall time and 58.2 CPU
+whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 777 s of wall time and 69.0 CPU
 minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
 
 ## Blocks
