@@ -337,7 +337,7 @@ Period jitter
 -------------
 
 ngspice's devices are silent in transient, so the jitter is an estimate from .noise (jitter
-bench, ``signoff sim signoff/empico.toml jitter``, on the tree of the CI run named at the top).
+bench, ``signoff sim signoff/empico.toml jitter`` at commit 8912dae).
 Two parts add in power. The noise of the current that charges the ramp node, photodiode and
 mirror together, is integrated over each half period, 10 Hz up, and two independent halves make
 a period. The ramp-side NOR of the latch, biased at its trip point with the wiring and gates
