@@ -161,7 +161,7 @@ def main():
             raise CalibrationError(f"{osdi} is not built")
         logic = os.path.join(folder, "empico_cal")
         compiled = subprocess.run(["iverilog", "-g2012", "-o", logic, f"{ROOT}/rtl/empico_cal.sv",
-                                   f"{BENCH}/empico_cal_cosim.sv"], capture_output=True, text=True)
+                                   f"{ROOT}/benches/logic/empico_cal_watch.sv"], capture_output=True, text=True)
         if compiled.returncode != 0:
             raise CalibrationError("iverilog: " + compiled.stderr.strip())
         shutil.copyfile(osdi, os.path.join(folder, "empico.osdi"))
