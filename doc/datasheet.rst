@@ -336,37 +336,153 @@ included.
 Period jitter
 -------------
 
-ngspice's devices are silent in transient, so the jitter is an estimate from .noise (jitter
-bench, ``signoff sim signoff/empico.toml jitter`` at commit 8912dae).
-Two parts add in power. The noise of the current that charges the ramp node, photodiode and
-mirror together, is integrated over each half period, 10 Hz up, and two independent halves make
-a period. The ramp-side NOR of the latch, biased at its trip point with the wiring and gates
-that its output carries, gives an input-referred noise (output noise over the DC gain) of
-0.096 mV rms at tt, 0.067 mV at ss_cold and 0.130 mV at ff_hot, which the ramp's slope turns
-into time at each of the two crossings of a period.
+ngspice's devices are silent in transient, so the jitter is an estimate from .noise on the
+schematic (jitter bench, ``signoff sim signoff/empico.toml jitter`` at tt, ss_cold and ff_hot,
+commit b3f7974). Besides the mirror and the photodiode, the bench holds a copy of ramp 1 of
+empico_core with the sizes of its netlist: the ramp node and its loads, Rz, the bank at code 32,
+both reset switches and the ramp-side NOR of the latch. Each half period runs from a reset to a
+crossing of the latch's trip point and has errors of its own, so a period holds two
+independent halves. Four terms add in power:
 
-.. list-table:: RMS period jitter, ps (ppm of the period), ramp current and latch together
+* The noise of the ramp current (photodiode and mirror), integrated over each half period from
+  10 Hz up.
+* The latch's input-referred noise at its trip point (output noise over the DC gain), which
+  the ramp's slope turns into time at the crossing.
+* The thermal noise of Rz, which reaches the latch input through the ramp node. It is read
+  through the NOR in the same way as the latch's own noise, so the NOR's output pole sets its
+  bandwidth, and the slope turns it into time in the same way.
+* The kT C that each reset leaves on the bank and the ramp node together. This charge moves
+  the end of the half period by the charge over the input current.
+
+.. list-table:: Noise at the latch input and charge left by a reset
    :header-rows: 1
 
-   * - Input
+   * - Quantity
      - tt
      - ss_cold
      - ff_hot
-   * - 0.1 uA
-     - 3600 (360)
-     - 3030 (303)
-     - 4310 (431)
-   * - 1 uA
-     - 348 (348)
-     - 353 (353)
-     - 377 (377)
-   * - 10 uA
-     - 41.0 (410)
-     - 40.5 (405)
-     - 41.9 (419)
+   * - Latch, input-referred (mV rms)
+     - 0.096
+     - 0.067
+     - 0.130
+   * - Rz, read through the NOR (mV rms)
+     - 0.055
+     - 0.042
+     - 0.070
+   * - Rz on the ramp node itself, 100 Hz to 10 GHz (mV rms)
+     - 0.265
+     - 0.262
+     - 0.298
+   * - Bank and ramp node capacitance at code 32 (pF)
+     - 0.455 and 0.070
+     - 0.539 and 0.072
+     - 0.380 and 0.068
+   * - Charge left by a reset (fC rms)
+     - 0.047
+     - 0.044
+     - 0.047
+   * - .noise over 4kTR for res_high_po, Rz nfet, Rz pfet and reset switch
+     - 1.00, 0.88, 0.73, 0.82
+     - 1.00, 0.84, 0.45, 0.80
+     - 1.00, 0.89, 0.78, 0.83
 
-The current's noise dominates: the latch adds 82 ps at 1 uA at tt against 339 ps from the
-current.
+.. list-table:: RMS period jitter by term, ps (total also in ppm of the period)
+   :header-rows: 1
+
+   * - Corner
+     - Input
+     - Ramp current
+     - Latch
+     - Rz
+     - Reset
+     - Total (ppm)
+     - Total with Rz on the ramp node
+   * - tt
+     - 0.1 uA
+     - 3500
+     - 813
+     - 467
+     - 660
+     - 3690 (369)
+     - 4290
+   * - tt
+     - 1 uA
+     - 339
+     - 81.3
+     - 46.7
+     - 66.0
+     - 357 (357)
+     - 420
+   * - tt
+     - 10 uA
+     - 40.1
+     - 8.13
+     - 4.67
+     - 6.60
+     - 41.7 (417)
+     - 47.2
+   * - ss_cold
+     - 0.1 uA
+     - 2970
+     - 605
+     - 383
+     - 627
+     - 3120 (312)
+     - 3910
+   * - ss_cold
+     - 1 uA
+     - 348
+     - 60.5
+     - 38.3
+     - 62.7
+     - 361 (361)
+     - 431
+   * - ss_cold
+     - 10 uA
+     - 40.0
+     - 6.05
+     - 3.83
+     - 6.27
+     - 41.1 (411)
+     - 47.4
+   * - ff_hot
+     - 0.1 uA
+     - 4180
+     - 1040
+     - 563
+     - 666
+     - 4390 (439)
+     - 4970
+   * - ff_hot
+     - 1 uA
+     - 362
+     - 104
+     - 56.3
+     - 66.6
+     - 387 (387)
+     - 451
+   * - ff_hot
+     - 10 uA
+     - 40.5
+     - 10.4
+     - 5.63
+     - 6.66
+     - 42.7 (427)
+     - 48.6
+
+The current's noise dominates at every corner and input. At 1 uA and tt, Rz and the reset add
+47 and 66 ps beside 339 ps from the current and 81 ps from the latch.
+
+The estimate leaves several effects out. The crossing is treated as slow, so the latch and Rz
+are read through the NOR's small-signal gain and output pole. At 10 uA the ramp crosses the
+NOR's linear range about as fast as the NOR responds, and more of Rz's wideband noise can then
+reach the crossing. The last column bounds that case with all of Rz's noise on the ramp node,
+which is close to kT/C of the node. The copies carry no wiring capacitance on the ramp node or
+the bank, and the bank is taken at code 32 rather than at the code that each corner trims to.
+In .noise the kit's MOS models make less than 4kT/R at zero drain voltage (table above). The Rz
+term uses them as they are, and the reset term uses kT C. Flicker noise below 10 Hz, supply
+noise, the other NOR and the regeneration of the latch, the output buffer and the flip-flop are
+not included.
 
 Plots
 -----
