@@ -1,4 +1,5 @@
 import concurrent.futures
+import math
 import os
 import re
 import shutil
@@ -42,6 +43,15 @@ CURRENT_STEP = 100.0
 
 # A search restarted by the second start would end at least a period of fout later.
 SAME_TIME_US = 0.1
+
+# start crossing vdd/2 0.1 ns ahead of the 50th clock edge (the clock of converter.sp crosses
+# 10.25 ns into each period, a start pulse 0.5 ns into its rise)
+EDGE_START_NS = 10.25 + 50 * CLOCK_PERIOD * 1e9 - 0.1
+START_RAMP_US = 0.0005
+
+# Either the clock edge just after start or the next one takes it, and busy follows two
+# clocks after that, through the synchroniser.
+START_CLOCKS = (2, 3)
 
 WINDOW = re.compile(r"window (\S+) code (\S+) count (\S+)")
 OUTPUTS = re.compile(r"outputs (\S+) code (\S+) busy (\S) done (\S) stalled (\S)")
@@ -207,6 +217,8 @@ def simulate(folder):
                 (RESET[1] + 0.001, VDD))
     jobs["reset_during_search"] = (middle, pulses(START, RESTART), reset, steady, 500)
     jobs["start_while_busy"] = (middle, pulses(START, SECOND_START), release(), steady, 400)
+    edge_start = (round(EDGE_START_NS / 1e3 - START_RAMP_US, 9), START[1])
+    jobs["start_at_clock_edge"] = (middle, pulses(edge_start), release(), steady, 400)
     stopped = pwl((0, CURRENT), (CURRENT_STEP, CURRENT), (CURRENT_STEP + 0.001, 0))
     jobs["fout_stops"] = (middle, pulses(START), release(), stopped, 300)
 
@@ -290,6 +302,31 @@ def judge_second_start(run, parameters, expected_code, expected_time):
         time_text(elapsed), ""
 
 
+def rises(timeline, name):
+    levels = [state[name] for _, state in timeline]
+    return sum(before != "1" and after == "1" for before, after in zip(levels, levels[1:]))
+
+
+def judge_edge_start(run, parameters, expected_code, expected_codes):
+    timeline = run["timeline"]
+    busy = next((time for time, state in timeline if state["busy"] == "1"), None)
+    clocks = None if busy is None else (busy - EDGE_START_NS) / (CLOCK_PERIOD * 1e9)
+    searches = rises(timeline, "busy")
+    codes = [code for _, code, _ in run["windows"]]
+    end = run["end"]
+    ok = (searches == 1 and rises(timeline, "done") == 1 and clocks is not None
+          and math.floor(clocks) in START_CLOCKS and codes == expected_codes
+          and run["code"] == str(expected_code) and ended(end) and end["stalled"] == "0"
+          and count_error(run, parameters) <= 1)
+    got = f"{run['code']}, {searches} search" + ("" if searches == 1 else "es")
+    if clocks is not None:
+        got += f", busy {clocks:.2f} clocks on"
+    if codes != expected_codes:
+        got += ", other trials"
+    return ok, f"{expected_code}, 1 search, busy {START_CLOCKS[0]} or {START_CLOCKS[1]} clocks on", got, \
+        time_text(search_time(run, EDGE_START_NS / 1e3)), ""
+
+
 def judge_stall(run, parameters):
     # the last edge of fout comes up to a period before the step, and the stall 4096 clocks
     # after the last edge that the synchroniser saw
@@ -349,6 +386,8 @@ def main():
         results["reset_during_search"] = judge_reset(runs["reset_during_search"], middle, middle_code)
         results["start_while_busy"] = judge_second_start(runs["start_while_busy"], middle, middle_code,
                                                          search_time(runs["middle"], START[0]))
+        results["start_at_clock_edge"] = judge_edge_start(runs["start_at_clock_edge"], middle, middle_code,
+                                                          [code for _, code, _ in runs["middle"]["windows"]])
         results["fout_stops"] = judge_stall(runs["fout_stops"], middle)
     except (LogicError, CalibrationError) as error:
         print(f"logic: {error}", file=sys.stderr)

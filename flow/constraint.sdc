@@ -12,9 +12,10 @@ set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load 0.01 [all_outputs]
 
-# fout is asynchronous to clk and feeds only the first stage of its two-flop synchroniser, so
-# the path into that stage is false. rst_n and start change seldom and keep their input delay.
-set_false_path -from [get_ports fout]
+# Every input is asynchronous to clk and reaches only its own synchroniser, so the paths from
+# the ports are false. rst_n drives only the asynchronous resets of the reset synchroniser,
+# whose output is timed for recovery and removal.
+set_false_path -from [get_ports {rst_n start fout}]
 
 # design rules
 set_max_fanout 16 [current_design]

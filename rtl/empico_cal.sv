@@ -26,6 +26,10 @@ module empico_cal (
     } state_t;
 
     state_t      state;
+    logic        rst_meta_n;
+    logic        rst_sync_n;
+    logic        start_meta;
+    logic        start_sync;
     logic        fout_meta;
     logic        fout_sync;
     logic        fout_last;
@@ -41,18 +45,35 @@ module empico_cal (
         return (count >= TARGET_COUNT) ? count - TARGET_COUNT : TARGET_COUNT - count;
     endfunction
 
-    // fout synchroniser and edge detect
+    // reset synchroniser
+    // Every other flop is reset by rst_sync_n, which falls with rst_n and rises on a clock
+    // edge, so the release of rst_n needs no timing of its own.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            rst_meta_n <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            rst_meta_n <= 1'b1;
+            rst_sync_n <= rst_meta_n;
+        end
+    end
+
+    // start and fout synchronisers and edge detect
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
+            start_last <= 1'b0;
             fout_meta  <= 1'b0;
             fout_sync  <= 1'b0;
             fout_last  <= 1'b0;
-            start_last <= 1'b0;
         end else begin
+            start_meta <= start;
+            start_sync <= start_meta;
+            start_last <= start_sync;
             fout_meta  <= fout;
             fout_sync  <= fout_meta;
             fout_last  <= fout_sync;
-            start_last <= start;
         end
     end
 
@@ -64,7 +85,7 @@ module empico_cal (
     logic [5:0]  decided;
 
     assign rising       = fout_sync & ~fout_last;
-    assign start_rising = start & ~start_last;
+    assign start_rising = start_sync & ~start_last;
     assign window_end   = rising && edges == LAST_EDGE;
     assign stall        = !rising && quiet == STALL_CLOCKS - 13'd1;
 
@@ -75,8 +96,8 @@ module empico_cal (
         decided[bit_index] = keep_bit;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state      <= IDLE;
             trim       <= CENTRE_CODE;
             busy       <= 1'b0;

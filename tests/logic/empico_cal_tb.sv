@@ -5,6 +5,7 @@ module empico_cal_tb;
     localparam int TARGET_COUNT = 1600;
     localparam int STALL_CLOCKS = 4096;
     localparam int SEARCH_CLOCKS = 20000;
+    localparam int START_CLOCKS = 2;
 
     logic       clk;
     logic       rst_n;
@@ -124,14 +125,17 @@ module empico_cal_tb;
     endtask
 
     // clocks from now until done, or limit + 1 if it never comes
+    // A start pulse reaches the search START_CLOCKS after it falls, so done can still show
+    // the previous search until then.
     task automatic wait_done(input int limit, output int clocks, output bit misbehaved);
         clocks = 0;
         misbehaved = 1'b0;
-        while (!(done === 1'b1 && busy === 1'b0) && clocks <= limit) begin
+        while ((clocks < START_CLOCKS || !(done === 1'b1 && busy === 1'b0))
+               && clocks <= limit) begin
             @(posedge clk);
             #1;
             clocks++;
-            if (clocks > 2 && !(done === 1'b1 && busy === 1'b0)
+            if (clocks >= START_CLOCKS && !(done === 1'b1 && busy === 1'b0)
                 && (busy !== 1'b1 || done !== 1'b0 || stalled !== 1'b0))
                 misbehaved = 1'b1;
         end
@@ -201,12 +205,13 @@ module empico_cal_tb;
         search_case("tie after cleared last bit", 1354, 12, clocks);
         search_case("upper code nearer by one count", 1374, 11, clocks);
 
-        // start just after an fout edge, so that the first edge seen after the code
-        // change passed the pin under the previous code
+        // start 30 to 50 ns ahead of an fout edge, so that the search begins just after it and
+        // the first edge seen after the code change passed the pin under the previous code
         search_case("search down to code 0", 1700, 12, clocks);
         set_model(1225, 12);
         @(posedge fout);
-        search_case("start just after an fout edge", 1225, 12, clocks);
+        #(2 * half_period - 50);
+        search_case("search just after an fout edge", 1225, 12, clocks);
 
         // reset in the middle of a search
         set_model(1363, 12);
