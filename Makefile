@@ -64,17 +64,27 @@ blocks: build
 	  $(SIGNOFF) sim signoff/empico.toml $$bench --corner $$corner --samples 0 | tee -a build/blocks.log; \
 	done; done
 
-# one run a bench and corner, each in its own folder, so 'make -j8 crossings' runs them side by side
-CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) trim_range linearity,$(foreach corner,$(CROSSINGS),$(bench)@$(corner))) \
+# one run a bench and corner, each in its own folder, so 'make -j8 crossings' runs them side by side;
+# the calibration runs at each crossing and at its process at 27 C and 1.8 V, and the conversion
+# bench's own search is run at both too
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) trim_range linearity calibration conversion, \
+                   $(foreach corner,$(CROSSINGS),$(bench)@$(corner))) \
                  $(foreach corner,$(RAMPS),kick_ramps@$(corner))
+ROOM_RUNS := $(foreach corner,$(CROSSINGS),conversion@$(corner))
 
-crossings: $(CROSSING_RUNS:%=build/crossings/%.log)
+crossings: $(CROSSING_RUNS:%=build/crossings/%.log) $(ROOM_RUNS:%=build/crossings/room/%.log)
 	@cat $^ > build/crossings.log; echo "crossing runs logged to build/crossings.log"
 
 build/crossings/%.log: build
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/empico_crossings.toml $(firstword $(subst @, ,$*)) \
 	  --corner $(lastword $(subst @, ,$*)) --samples 0 --out build/crossings/$* > $@ 2>&1 || true
+
+build/crossings/room/%.log: build
+	@mkdir -p build/crossings/room
+	$(SIGNOFF) sim crossings/empico_crossings.toml $(firstword $(subst @, ,$*)) \
+	  --corner $(lastword $(subst @, ,$*)) --at temp=27 --at vdd=1.8 --samples 0 \
+	  --out build/crossings/room/$* > $@ 2>&1 || true
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "logic")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from calibration import CalibrationError, capacitance, code_from_levels, dead_time, parse_figures  # noqa: E402
+from calibration import CalibrationError, code_from_levels, half_period, parse_figures  # noqa: E402
 
 VDD = 1.8
 CURRENT = 1e-6
@@ -63,19 +63,23 @@ class LogicError(Exception):
 
 
 def model_parameters(ideal_code):
-    """Synthetic card, td 0 and ratio 1, whose count at ideal_code is the target."""
-    parameters = {"vt": 0.8, "ratio": 1.0, "td_0p1": 0.0, "td_1": 0.0, "td_10": 0.0}
-    per_count = parameters["ratio"] * CURRENT * CLOCK_PERIOD / (2 * WINDOW_PERIODS * parameters["vt"])
-    parameters["c0"] = (TARGET_COUNT - COUNTS_PER_CODE * ideal_code) * per_count
+    """Synthetic card, latch delay 10 ns, no lead and ratio 1, whose count at ideal_code is the target."""
+    parameters = {"vt": 0.8, "ratio": 1.0, "td_0p1": 10e-9, "td_1": 10e-9, "td_10": 10e-9, "qx": 0.0,
+                  "rz": 0.0, "cramp": 0.0}
+    ramp = parameters["ratio"] * CURRENT
+    per_count = ramp * CLOCK_PERIOD / (2 * WINDOW_PERIODS * parameters["vt"])
+    parameters["c0"] = (TARGET_COUNT - COUNTS_PER_CODE * ideal_code) * per_count \
+        - parameters["td_1"] * ramp / parameters["vt"]
     for bit in range(6):
         parameters[f"cbit{bit}"] = COUNTS_PER_CODE * (1 << bit) * per_count
+    for bit in range(5):
+        parameters[f"cbit{bit}_upper"] = parameters[f"cbit{bit}"]
     return parameters
 
 
 def window_count(parameters, code, current=CURRENT):
     """Clocks over the window from the model's closed form, rounded off float residue."""
-    ramp = parameters["ratio"] * current
-    period = 2 * (capacitance(parameters, code) * parameters["vt"] + ramp * dead_time(parameters, ramp)) / ramp
+    period = 2 * half_period(parameters, code, parameters["ratio"] * current)
     return round(WINDOW_PERIODS * period / CLOCK_PERIOD, 6)
 
 

@@ -255,3 +255,85 @@ for the review of the changed core. E4 is carried by the model.
      - low
      - Each keeps a label and a sentence on the hazard; the history is in doc/notes.
      - reading of ip/empico_core.spice
+
+Review of the calibration, the model and the logic
+--------------------------------------------------
+
+A clean clone of commit b24c50c ran green in CI with every row met. One reviewer with no part in
+the model, the calibration bench, the logic or the datasheet read the specification and those
+files, and cases of the review's own were run on the same extraction outside the project. Each
+finding was checked against the files and the logs of that CI run before it was kept, and G2
+and G6 come from this project's calibration and conversion benches run at the seven crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The model's dead time was the core's half period at code 32 less C(32) Vt / I, so at
+       code 32 the model gave the core's period at 0.1, 1 and 10 uA by construction. The
+       61.9 / 9.3 / 0.44 ns reported as dead time at tt were mostly charge that C Vt leaves
+       out, and interpolated in log I that time put the model 1.8% low at 4 uA.
+     - medium
+     - The model is f = I / (2 (C Vt + Qx + I (td(I) - Rz (C - Cr)))). The latch delay td is
+       measured from the ramp reaching Vt to q's rise, Rz and Cr from the time the bank lags
+       the ramp node at codes 0 and 32, and Qx, the charge beyond C Vt, is the one parameter
+       taken from the core's period (code 32, 1 uA). The bench prints the effective dead time,
+       the latch delay, the lead and their residual at each corner.
+     - calibration bench; agreement rows at codes 0 and 63 and at 3 uA; unit tests of the
+       parameters and the closed form
+   * - G2
+     - The bit weights were measured each alone from code 0 and summed, but with bit 5 set the
+       lower bits weigh about 7% less, so the sum overstated code 63 by 1.2% of its
+       capacitance. At ss, -40 C, 1.71 V with passives low the model's search picked 47 where
+       the transistors' picked 48 (gain 1.0071, agreement -0.95%). Weights taken about code 32
+       alone, as first planned, put code 22 at tt, where the transistors read 0.9862 MHz/uA
+       and the agreement 1.08%.
+     - medium
+     - Each lower bit has two weights, one from code 0 and one about code 32, and the model
+       takes the one that matches bit 5. The model's agreement with the transistors is a row
+       at 1 uA at codes 0 and 63 and at 3 uA at the searched code.
+     - agreement_code0, agreement_code63 and agreement_3ua rows at every corner; calibration
+       at the seven crossings (doc/crossings.rst)
+   * - G3
+     - The datasheet and the README gave the trimmed gain as within 2% from 1.71 to 1.89 V and
+       -40 to 85 C, where the gain row holds it at 27 C and 1.8 V and the held code lets the
+       gain move by up to 6.2% over supply and temperature. The jitter estimate left out Rz's
+       thermal noise and the kT C that each reset leaves on its bank.
+     - medium
+     - The conditions are stated as the rows hold them, with the supply and temperature
+       coefficients of the held gain. The jitter bench adds Rz's noise, read through the NOR,
+       and the reset's kT C, after a check that the kit's devices make noise in .noise.
+     - datasheet; drift row; jitter bench
+   * - G4
+     - The end-of-range searches took the charge as 0.5 pC / ratio where ratio times it
+       holds, so the target did not sit at codes 0.4 and 62.6 as stated.
+     - low
+     - The target is placed from the model's half period at the current that the search
+       applied, and each end search prints the code that the rounding must give beside the
+       code it gave.
+     - calibration bench (bottom_end_expected_code, top_end_expected_code); unit tests with a
+       mirror ratio of 0.9 and 1.1
+   * - G5
+     - start and rst_n reached empico_cal's flip-flops with no synchroniser, and the flow
+       assumed both arrive 4 ns after the clock.
+     - low
+     - A reset synchroniser (asynchronous assert, release on the second clock) and a two-flop
+       synchroniser on start; the paths from rst_n, start and fout into their synchronisers
+       are false in the flow.
+     - logic bench case start_at_clock_edge; reset test; flow rows with recovery and removal
+       timed
+   * - G6
+     - At fs, and at ff, 85 C, 1.89 V with passives high, the effective dead time at 10 uA was
+       -0.27 ns and -1.7 ns, the model declared it from zero up, OSDI refused the card and the
+       calibration bench never ran.
+     - high
+     - The model carries the latch delay and the lead as separate terms, so a net dead time
+       below zero is a value, and the calibration and conversion benches join
+       ``make crossings``.
+     - calibration bench at the seven crossings, recorded in doc/crossings.rst

@@ -47,7 +47,8 @@ def test_window_count_of_the_synthetic_card():
     parameters = model_parameters(31.3)
     assert window_count(parameters, 31) == pytest.approx(1596.4, abs=1e-6)
     assert window_count(parameters, 32) == pytest.approx(1608.4, abs=1e-6)
-    assert window_count(parameters, 0) == pytest.approx(64 * parameters["c0"] * 0.8 / (1e-6 * 20e-9), abs=1e-6)
+    assert window_count(parameters, 0) == pytest.approx(64 * (parameters["c0"] * 0.8 / 1e-6 + 10e-9) / 20e-9,
+                                                        abs=1e-6)
 
 
 def test_card_keeps_the_counts():

@@ -1,18 +1,17 @@
-* whole circuit on transistors: gain at the searched code at 0.1, 1 and 10 uA, and at code 32 at
-* 1 uA; each read starts powered, with the clock held, as the linearity bench's points do
+* whole circuit on transistors at the reads that the calibration lists in reads, codes, currents
+* (uA) and the gains that the model expects; each read starts powered, with the clock held, as the
+* linearity bench's points do
 .param iph=1u code=32 ramp=1u clock_period=1
 
 .control
 alterparam powered = 1
-foreach point 0.1 1 10 32
-  if $point = 32
-    alterparam code = 32
-    let current = 1u
-  else
-    alterparam code = $searched
-    let current = $point * 1u
-  end
-  let nominal = 1 / (current * 1e12)
+let index = 1
+while index <= $#reads
+  set code_now = $codes[$&index]
+  set read_now = $reads[$&index]
+  alterparam code = $code_now
+  let current = $currents[$&index] * 1u
+  let nominal = 1 / (current * 1e12 * $expected[$&index])
   let count = 3
   if current < 1u
     let count = 1
@@ -32,10 +31,7 @@ foreach point 0.1 1 10 32
   meas tran read_last when v(fout)=0.9 rise=$&last_rise
   meas tran read_current avg i(v.xpd.vprobe) from=$&read_first to=$&read_last
   let gain = count / (read_last - read_first) / read_current * 1e-12
-  if $point = 32
-    echo "circuit_gain_untrimmed = $&gain"
-  else
-    echo "circuit_gain_{$point} = $&gain"
-  end
+  echo "circuit_gain_$read_now = $&gain"
+  let index = index + 1
 end
 .endc

@@ -1,5 +1,6 @@
-* the model alone at the searched code, at 0.1, 1 and 10 uA, over whole periods of fout
-.param iph=1u
+* the model alone at the reads that the calibration lists in reads, codes and currents (uA), over
+* whole periods of fout
+.param iph=1u code=32
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
@@ -18,11 +19,16 @@ vtrim5 trim5 0 {bit5*vdd}
 
 .control
 pre_osdi empico.osdi
-foreach point 0.1 1 10
-  alterparam iph = {$point}u
+let index = 1
+while index <= $#reads
+  set code_now = $codes[$&index]
+  set read_now = $reads[$&index]
+  alterparam code = $code_now
+  let current = $currents[$&index] * 1u
+  alterparam iph = $&current
   reset
   save fout vdd v.xpd.vprobe#branch
-  let nominal = 1u / $point
+  let nominal = 1 / (current * 1e12)
   let stop = 5 * nominal
   let largest_step = nominal / 200
   tran $&largest_step $&stop 0 $&largest_step
@@ -31,7 +37,8 @@ foreach point 0.1 1 10
   meas tran read_last when level=0.5 rise=4
   meas tran read_current avg i(v.xpd.vprobe) from=$&read_first to=$&read_last
   let gain = 2 / (read_last - read_first) / read_current * 1e-12
-  echo "model_gain_{$point} = $&gain"
-  echo "model_current_{$point} = $&read_current"
+  echo "model_gain_$read_now = $&gain"
+  echo "model_current_$read_now = $&read_current"
+  let index = index + 1
 end
 .endc

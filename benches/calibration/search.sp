@@ -43,16 +43,19 @@ cdone_late done_late 0 1p
 
 .control
 pre_osdi empico.osdi
-save trim0 trim1 trim2 trim3 trim4 trim5 done stalled done_late vdd_source
+save trim0 trim1 trim2 trim3 trim4 trim5 done stalled done_late vdd_source v.xpd.vprobe#branch
 stop when v(done_late) > 0.9
 tran 10n 400u
 let last = length(time) - 1
 let search_done = v(done)[last]/v(vdd_source)[0]
 let search_stalled = v(stalled)[last]/v(vdd_source)[0]
 let search_us = time[last]*1e6
+let search_end = time[last]
+meas tran search_current avg i(v.xpd.vprobe) from=1u to=$&search_end
 echo "search_done = $&search_done"
 echo "search_stalled = $&search_stalled"
 echo "search_us = $&search_us"
+echo "search_current = $&search_current"
 foreach bit 0 1 2 3 4 5
   let level = v(trim{$bit})[last]
   echo "trim{$bit}_v = $&level"

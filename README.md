@@ -161,7 +161,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
 | `make test` | builds, runs the unit tests and the testbench of empico_cal, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
-| `make -j8 crossings` | block benches, trim_range and linearity at the crossings of the specification's ranges, one folder a run, logged to build/crossings.log |
+| `make -j8 crossings` | block benches, trim_range, linearity, calibration and conversion at the crossings of the specification's ranges (calibration and conversion also at each crossing's process at 27 C and 1.8 V), one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
 | `make model` | compiles model/empico.va into build/model/empico.osdi with OpenVAF |
 | `make datasheet` | redraws the datasheet's plots from the last `make test` (installs matplotlib if missing) |
@@ -175,17 +175,18 @@ clocks over 32 fout periods (1600 counts at 1.00 MHz, 0.06% a count) after skipp
 after each code change, and searches the six bits from the MSB, keeping a bit while the count is
 below 1600. One rounding window then keeps the nearer to 1600 of codes k and k+1, a tie keeping
 k; there is none at 63, and the code saturates at 0 and 63. The trim register resets to code 32.
-busy is high during a search and done stays high after it. start must be synchronous to clk,
-and the release of rst_n must meet the flip-flops' recovery time, because neither has a
-synchroniser of its own. A fout that stops for 4096 clocks
+busy is high during a search and done stays high after it. rst_n asserts the reset at once and
+releases it on the second rising clk edge after it rises, and start passes a two-flop
+synchroniser before its edge detect, so a search begins two to three clocks after start rises.
+Neither input needs to meet a timing relation with clk. A fout that stops for 4096 clocks
 ends the search with stalled and done high and the trim back at 32. A search takes seven windows,
 about 237 us at 1.00 MHz.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | 50 MHz calibration clock |
-| rst_n | in | asynchronous reset, active low |
-| start | in | a rising edge starts a search when not busy |
+| rst_n | in | asynchronous reset, active low, released through a synchroniser |
+| start | in | a rising edge starts a search when not busy; asynchronous |
 | fout | in | converter output, asynchronous |
 | trim[5:0] | out | trim code to the core |
 | busy | out | high during a search |
@@ -193,31 +194,52 @@ about 237 us at 1.00 MHz.
 | stalled | out | high after a search ended on a stopped fout |
 
 The model (model/empico.va, compiled by OpenVAF into build/model/empico.osdi) is a smooth phase
-integrator with no events: f = I / (2 (C(code) Vt + I td(I))), where I is the input current times
-the mirror ratio, C(code) the capacitance at code 0 plus the capacitance of each bit switched in,
-and td(I) the dead time interpolated in log I between 0.1, 1 and 10 uA. Its output is a tanh of
-the sine of the phase.
+integrator with no events. Its output is a tanh of the sine of the phase, and its frequency is
 
-The calibration bench (benches/calibration.py) runs at each corner, and at 27 C and 1.8 V for the
-gain row. It measures the model's parameters on the blocks: the ramp's charge per volt from 0.1
-to 0.7 V at code 0 and with each bit alone, the trip point from a slow ramp on the latch, the
-dead time at 0.1, 1 and 10 uA as the core's half period less C(32) Vt / I, and the mirror ratio
-from the mirror alone. None is fitted to the converter's frequency. It writes the model card,
-runs empico_cal in Icarus through d_cosim around the model with 1 uA applied, and simulates the
-whole circuit on transistors at the code that empico_cal picked. It prints the gain on the
-transistors, the agreement of the model with them at 1 uA (and, under names that no row uses, at
-0.1 and 10 uA), the untrimmed gain at code 32, the code, the dead times, the model's error
-against its closed form, and the code and trimmed gain of two more searches around the model
-with its code-0 capacitance moved so that the target lies just inside each end of the trim range
-(codes 0.4 and 62.6).
+    f = I / (2 (C(code) Vt + Qx + I (td(I) - Rz (C(code) - Cr))))
+
+where I is the input current times the mirror ratio. Each half period is the time to charge the
+ramp capacitance to the latch's trip point, plus the charge that C Vt leaves out, plus the latch
+delay, less the time by which the ramp node leads its bank through Rz. The calibration bench
+(benches/calibration.py) measures every parameter on the blocks at the same corner.
+
+| Parameter | Meaning | Measured on |
+|---|---|---|
+| c0, cbit0 to cbit5 | capacitance at code 0 and each bit's weight with bit 5 clear | core, charge per volt of ramp 1 from 0.1 to 0.7 V at 1 uA, at code 0, each bit alone and code 32 |
+| cbit0_upper to cbit4_upper | weights of bits 0 to 4 with bit 5 set | core, the same at code 32 with each bit added |
+| vt | trip point | core, highest ramp voltage before the flip on a 0.1 uA ramp |
+| rz, cramp | Rz, and the ramp node's own capacitance ahead of it | core, time by which the bank lags the ramp node at 0.7 V, at codes 0 and 32 |
+| td_0p1, td_1, td_10 | latch delay from the ramp reaching Vt (carried on at its slope over the 0.1 V below Vt - 50 mV) to the rise of q | core at code 32 and 0.1, 1 and 10 uA; linear in log I below 1 uA and a power of I above |
+| qx | charge beyond C Vt | core, what remains of the half period at code 32 and 1 uA |
+| ratio | mirror ratio | mirror alone at 1 uA |
+
+Qx is the one parameter taken from the core's period, so the model gives the core's period at
+code 32 and 1 uA by construction. The lower bits weigh about 7% less once bit 5 is set, so each
+has a weight for either state of bit 5 (doc/notes/model_parameters.rst). A net dead time
+td - Rz (C - Cr) below zero, as at fs and at ff, 85 C, 1.89 V with passives high at 10 uA, is an
+ordinary value.
+
+The calibration bench runs at each corner, and at 27 C and 1.8 V for the gain row. It writes the
+model card, runs empico_cal in Icarus through d_cosim around the model with 1 uA applied, and
+simulates the whole circuit on transistors at the code that empico_cal picked. It prints the gain
+on the transistors and the agreement of the model with them at 1 uA, and the agreement at codes 0
+and 63 at 1 uA and at 3 uA at the picked code, where no parameter of the period is taken. Under
+names that no row uses it prints the agreement at code 32 and at 0.1 and 10 uA, the effective
+dead time (the core's half period at code 32 less C(32) Vt / I), the latch delay, the lead
+Rz (C(32) - Cr) and the residual td - Rz (C(32) - Cr) at 0.1, 1 and 10 uA, and the charge beyond
+C Vt at each current. It also prints the untrimmed gain at code 32, the model's error against its
+closed form, and the code and trimmed gain of two more searches around the model with its code-0
+capacitance moved so that the target lies at codes 0.4 and 62.6 for the current that the search
+applied, beside the code that the rounding must give there.
 
 ## Logic bench and flow
 
 The logic bench (benches/logic.py) runs empico_cal in Icarus through d_cosim around the model
-with a synthetic card (dead time 0, ratio 1, Vt 0.8 V, 12 counts a code) in ten cases: the
-target in the middle, just inside and beyond each end of the trim range, exact ties in the
-rounding window after a kept and after a cleared last bit, a reset in the middle of a search,
-start while busy, and a fout that stops. It computes each expected code from the closed form
+with a synthetic card (latch delay 10 ns, no lead and no charge beyond C Vt, ratio 1, Vt 0.8 V,
+12 counts a code) in eleven cases: the target in the middle, just inside and beyond each end of
+the trim range, exact ties in the rounding window after a kept and after a cleared last bit, a
+reset in the middle of a search, start while busy, start 0.1 ns before a clock edge, and a fout
+that stops. It computes each expected code from the closed form
 and the counting rule, checks every window's count against it within one, and prints
 `failures`. The same run holds reset low with every input unknown, releases it in six ways and
 counts unknown or floating outputs over 5000 clocks in Icarus (`unknown_outputs`).
@@ -227,8 +249,9 @@ converter in 22 cases.
 flow/run_flow.py takes empico_cal through the stock OpenROAD flow on sky130hd at a 20 ns clock
 with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, reads
 the routed design back with both corners loaded, and prints the worst setup and hold slack and
-the count of routing, slew, capacitance, fanout and antenna violations. fout's first
-synchroniser flop is a false path. Everything it writes goes to build/flow/.
+the count of routing, slew, capacitance, fanout and antenna violations. The paths from rst_n,
+start and fout into the first flops of their synchronisers are false, and the reset
+synchroniser's release is timed as recovery and removal. Everything it writes goes to build/flow/.
 
 ## Searches on the transistors
 
