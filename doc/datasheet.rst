@@ -52,10 +52,12 @@ Pins
      - 50 MHz calibration clock
    * - rst_n
      - in
-     - asynchronous reset, active low; trim resets to 32
+     - asynchronous reset, active low; trim resets to 32, and the release passes a two-flop
+       synchroniser
    * - start
      - in
-     - a rising edge starts a search when not busy
+     - a rising edge starts a search when not busy, two to three clocks later; synchronised by
+       two flops
    * - fout
      - in
      - converter output, synchronised by two flops
