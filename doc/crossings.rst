@@ -174,6 +174,163 @@ The core's own residual dead time is missed at four crossings and stands in sign
 passives while the latch delay follows the transistors, and Rz is set by the whole circuit's
 linearity, which is the specification's row (doc/notes/linearity_crossings.rst).
 
+Calibration at the crossings
+----------------------------
+
+The calibration bench and the conversion bench ran at every crossing and at its process and
+passives at 27 C and 1.8 V (``make -j7`` of the calibration and conversion runs of
+``make crossings`` on the tree of commit 32141ab, 2026-12-25, extracted core, no mismatch).
+The code is the one that empico_cal picks around the model with 1 uA applied, the trimmed
+gain is the transistors' at that code, and the transistors' own code is the conversion bench's
+search on the whole circuit. The agreement is the model's gain against the transistors', in %,
+at 1 uA at the picked code and at codes 0, 32 and 63, and at 3 uA at the picked code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - Trimmed gain (MHz/uA)
+     - Untrimmed gain at code 32
+     - Transistors' own code
+     - Agreement at 1 uA
+     - Code 0
+     - Code 32
+     - Code 63
+     - 3 uA
+   * - sf, 27 C, 1.8 V
+     - 34
+     - 0.9998
+     - 1.0134
+     - 34
+     - -0.12
+     - -0.34
+     - -0.13
+     - -0.04
+     - -0.18
+   * - fs, 27 C, 1.8 V
+     - 9
+     - 0.9999
+     - 0.8370
+     - 9
+     - -0.13
+     - -0.15
+     - -0.09
+     - -0.06
+     - -0.39
+   * - ss, 85 C, 1.71 V
+     - 23
+     - 1.0002
+     - 0.9366
+     - 23
+     - -0.18
+     - -0.29
+     - -0.14
+     - -0.08
+     - -0.36
+   * - ss, 27 C, 1.8 V, passives typical
+     - 20
+     - 1.0013
+     - 0.9158
+     - 20
+     - -0.21
+     - -0.33
+     - -0.14
+     - -0.05
+     - -0.39
+   * - ff, 85 C, 1.71 V, passives low
+     - 42
+     - 1.0000
+     - 1.0583
+     - 42
+     - -0.09
+     - -0.17
+     - -0.10
+     - -0.08
+     - -0.10
+   * - ff, 27 C, 1.8 V, passives low
+     - 38
+     - 0.9995
+     - 1.0344
+     - 38
+     - -0.11
+     - -0.23
+     - -0.10
+     - -0.07
+     - -0.17
+   * - ss, -40 C, 1.89 V, passives high
+     - 7
+     - 0.9983
+     - 0.7980
+     - 7
+     - -0.29
+     - -0.35
+     - -0.13
+     - -0.02
+     - -0.47
+   * - ss, 27 C, 1.8 V, passives high
+     - 8
+     - 1.0079
+     - 0.8139
+     - 9 (0.9978)
+     - -0.27
+     - -0.33
+     - -0.12
+     - -0.02
+     - -0.56
+   * - ff, 85 C, 1.89 V, passives high
+     - 4
+     - 0.9957
+     - 0.7691
+     - 4
+     - -0.10
+     - -0.13
+     - -0.05
+     - -0.02
+     - -0.17
+   * - ff, 27 C, 1.8 V, passives high
+     - 9
+     - 1.0044
+     - 0.8157
+     - 9
+     - -0.17
+     - -0.22
+     - -0.08
+     - -0.01
+     - -0.35
+   * - ss, -40 C, 1.71 V, passives low
+     - 48
+     - 1.0017
+     - 1.0933
+     - 48
+     - -0.14
+     - -0.34
+     - -0.19
+     - -0.10
+     - +0.07
+   * - ss, 27 C, 1.8 V, passives low
+     - 37
+     - 1.0017
+     - 1.0303
+     - 37
+     - -0.15
+     - -0.31
+     - -0.17
+     - -0.09
+     - -0.28
+
+The bench runs at every crossing, the trimmed gain lies within 0.9957 to 1.0079 MHz/uA, and
+every agreement figure is within 0.56%. At fs and at ff, 85 C and 27 C with passives high,
+the effective dead time at 10 uA is below zero (-0.27, -1.68 and -1.44 ns), which the model
+now carries as a latch delay less a larger Rz lead. The model's search and the transistors'
+own search pick the same code everywhere except at ss, 27 C, 1.8 V with passives high, the
+process of ss_cold at the gain row's condition, where the model picks 8 (1.0079 MHz/uA) and
+the transistors 9 (0.9978). The model reads 0.27% low there, which moves the boundary between
+codes 8 and 9 by about a quarter of a step, and both codes keep the gain within 2%. At ss, -40 C, 1.71 V with passives low, where the model with
+bit weights from code 0 picked 47 against the transistors' 48, both now pick 48. With the
+code-0 capacitance moved so that the target lies at codes 0.4 and 62.6, the search ends at
+code 0 and code 63 at every condition, which is the code the rounding must give.
+
 The kick holds ramp 2 and sets q high while the supply rises. With the 10 us ramp of the
 corners above it releases 1.2 to 3.2 us before the supply reaches 1.71 V. With the supply
 ramps at tt it releases 0.56 us after the 1.71 V instant for a 1 us ramp (first edge 1.61 us

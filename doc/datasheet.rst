@@ -2,9 +2,11 @@ empico datasheet
 ================
 
 empico is a current-to-frequency converter for the light channel of an ambient-light sensor on
-SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA, trimmed
-at start-up by its calibration logic empico_cal to within 2% at every process corner, from 1.71
-to 1.89 V and -40 to 85 C.
+SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA and runs
+from 1.71 to 1.89 V and -40 to 85 C. Its calibration logic empico_cal trims the gain at start-up
+to within 2% at 27 C and 1.8 V at every process corner. With that code held, the gain follows
+supply and temperature as the section Gain over supply and temperature gives, and a search run
+at the operating condition trims to within 2% there.
 
 The input current is mirrored onto two MIM ramp capacitors that charge in turn. Each ramp ends
 when it crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that
@@ -14,7 +16,7 @@ capacitance, and empico_cal sets the code by timing 32 output periods against a 
 while a reference current of 1 uA is applied.
 
 Unless a figure says otherwise it comes from the CI run of 2026-12-25 on a clean clone, commit
-c127afe (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
+8856bc1 (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
 signoff/empico_passives.toml), with empico_core extracted from its layout (capacitance only)
 and the mirror, kick, buffer and standard cells simulated from their schematics. The sign-off
 tool words such whole-circuit figures "on the schematic", because only the core is drawn.
@@ -112,8 +114,8 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
    * - gain at 27 C, 1.8 V, code from empico_cal (MHz/uA)
      - 0.98 to 1.02
      - 1.0019
-     - 0.9979
-     - 1.0050
+     - 1.0079
+     - 0.9995
      - extracted core
    * - function (MHz/uA at 1 uA, searched code, clock running)
      - 0.98 to 1.02
@@ -187,17 +189,35 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      -
      -
      - extracted core
-   * - agreement, model against transistors at 1 uA (%)
+   * - agreement, model against transistors at 1 uA and the picked code (%)
      - at most 1
-     - 0.057
-     - 0.072
-     - 0.110
+     - 0.159
+     - 0.266
+     - 0.137
+     - model and extracted core
+   * - agreement_code0, at 1 uA and code 0 (%, own)
+     - at most 1
+     - 0.254
+     - 0.397
+     - 0.175
+     - model and extracted core
+   * - agreement_code63, at 1 uA and code 63 (%, own)
+     - at most 1
+     - 0.049
+     - 0.038
+     - 0.080
+     - model and extracted core
+   * - agreement_3ua, at 3 uA and the picked code (%, own)
+     - at most 1
+     - 0.329
+     - 0.205
+     - 0.147
      - model and extracted core
    * - model_closed_form (%, own)
      - at most 0.05
-     - 0.0004
-     - 0.0003
-     - 0.0005
+     - 0.0011
+     - 0.0017
+     - 0.0017
      - model
    * - linearity_passives (%, own, ff_hot_passives_high and ss_cold_passives_low)
      - at most 2
@@ -255,7 +275,7 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - Limit
      - Figure
      - Run
-   * - logic_bench, failed cases of 10 around the model
+   * - logic_bench, failed cases of 11 around the model
      - 0
      - 0
      - model and Icarus
@@ -265,66 +285,177 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - Icarus
    * - flow_setup_slack, worst of slow and fast with a 5% derate (ns)
      - at least 0
-     - 9.70
+     - 9.74
      - routed sky130hd netlist
    * - flow_hold_slack, worst of slow and fast with a 5% derate (ns)
      - at least 0
-     - 0.142
+     - 0.167
      - routed sky130hd netlist
    * - flow_violations, routing and design rules
      - 0
      - 0
      - routed sky130hd netlist
 
-empico_cal has 578 standard cells (5255 um2 of cells, taps and fill aside) after the stock flow. start must be
-synchronous to clk, and the release of rst_n must meet the recovery time of its flip-flops,
-because neither input has a synchroniser of its own.
+empico_cal has 588 standard cells (5386 um2 of cells, taps and fill aside) after the stock flow.
+rst_n and start each pass a two-flop synchroniser, so neither needs a timing relation with clk.
+The reset synchroniser's release is timed as recovery and removal in the flow.
 
 Calibration
 -----------
 
-From the calibration bench of the same run. empico_cal runs in Icarus through d_cosim around the
-Verilog-A model, whose capacitance, trip point, dead time and mirror ratio are measured on the
-core and the mirror at the same corner, and the gain is then simulated on the transistors at
-the code it picks. The dead time is the core's half period less C(32) Vt / I.
+empico_cal runs in Icarus through d_cosim around the Verilog-A model, and the gain is then
+simulated on the transistors at the code it picks. The model is a phase integrator whose
+frequency is
 
-.. list-table::
+.. code-block:: text
+
+   f = I / (2 (C(code) Vt + Qx + I (td(I) - Rz (C(code) - Cr))))
+
+with I the input current times the mirror ratio. The calibration bench measures its parameters
+on the core and the mirror at the same corner: the capacitance at code 0 and each bit's weight
+(the lower bits once with bit 5 clear and once with it set, because they weigh about 7% less
+with bit 5 set), the trip point Vt, Rz and the ramp node's own capacitance Cr from the time by
+which the bank lags the ramp node, the latch delay td at 0.1, 1 and 10 uA, and the charge Qx
+beyond C Vt. Qx is the one parameter taken from the core's period, at code 32 and 1 uA, so the
+model equals the core there by construction. The agreement rows at codes 0 and 63 and at 3 uA
+test it where no parameter of the period is taken.
+
+.. list-table:: Search and agreement, from the calibration bench of the same run
    :header-rows: 1
 
    * - Condition
      - Untrimmed gain at code 32 (MHz/uA)
      - Code
      - Trimmed gain (MHz/uA)
-     - Dead time at 0.1, 1, 10 uA (ns)
+     - Agreement at 1 uA, picked code, 0, 32, 63 (%)
+     - Agreement at 3 uA (%)
    * - tt, 27 C, 1.8 V
      - 0.916
      - 20
      - 1.0019
-     - 61.9, 9.3, 0.44
+     - -0.16, -0.25, -0.12, -0.05
+     - -0.33
    * - ss, 27 C, 1.8 V
      - 0.814
-     - 9
-     - 0.9979
-     - 77.4, 11.1, 0.04
+     - 8
+     - 1.0079
+     - -0.27, -0.33, -0.12, -0.02
+     - -0.56
    * - ff, 27 C, 1.8 V
      - 1.034
-     - 37
-     - 1.0050
-     - 33.7, 6.5, 0.66
+     - 38
+     - 0.9995
+     - -0.11, -0.23, -0.10, -0.07
+     - -0.17
    * - ss_cold
      - 0.864
      - 15
      - 1.0004
-     - 80.0, 12.8, 0.30
+     - -0.27, -0.40, -0.15, -0.04
+     - -0.21
    * - ff_hot
      - 0.974
      - 28
      - 0.9999
-     - 19.2, 5.5, 0.50
+     - -0.14, -0.17, -0.10, -0.08
+     - -0.15
 
-With the model's code-0 capacitance moved so that the target lies just inside either end of
-the trim range, the search ends at code 0 or 1 and at code 63, within 0.45% of 1 MHz/uA at
-every condition.
+.. list-table:: Dead time at code 32, from the same runs
+   :header-rows: 1
+
+   * - Condition
+     - Effective dead time at 0.1, 1, 10 uA (ns)
+     - Latch delay at 0.1, 1, 10 uA (ns)
+     - Lead Rz (C - Cr) (ns)
+     - Residual at 0.1, 1, 10 uA (ns)
+   * - tt, 27 C, 1.8 V
+     - 61.9, 9.28, 0.44
+     - 21.0, 11.5, 4.76
+     - 4.90
+     - 16.1, 6.57, -0.13
+   * - ss, 27 C, 1.8 V
+     - 77.4, 11.1, 0.04
+     - 26.6, 13.6, 5.68
+     - 6.41
+     - 20.2, 7.15, -0.73
+   * - ff, 27 C, 1.8 V
+     - 33.7, 6.52, 0.66
+     - 11.7, 9.36, 4.01
+     - 3.63
+     - 8.11, 5.73, 0.39
+   * - ss_cold
+     - 80.0, 12.8, 0.30
+     - 22.2, 13.5, 5.52
+     - 6.38
+     - 15.9, 7.16, -0.86
+   * - ff_hot
+     - 19.2, 5.49, 0.50
+     - -0.13, 7.88, 4.00
+     - 3.72
+     - -3.85, 4.15, 0.28
+
+The effective dead time is the core's half period less C(32) Vt / I. The latch delay runs from
+the ramp reaching Vt to the rise of q, and it is close to zero at 0.1 uA because Vt is read on
+the 0.1 uA ramp. The residual is the latch delay less the lead. It is large at low current,
+where the charge that it carries is small.
+
+With the model's code-0 capacitance moved so that the target lies at codes 0.4 and 62.6 for the
+current that the search applied, the search ends at code 0 (1.0018 to 1.0040 MHz/uA) and at
+code 63 (0.9963 to 0.9977) at every condition, the codes that the rounding must give. At the
+seven crossings of the specification's ranges the trimmed gain lies within 0.9957 to 1.0079
+MHz/uA and the agreement within 0.56% (crossings record, section Calibration at the crossings).
+
+The model's search picks a code one step from the transistors' own search only where the
+rounding window is close to a tie. At ss, 27 C, 1.8 V it picks 8 (1.0079 MHz/uA) where the
+transistors pick 9 (0.9978), because the model reads 0.27% low there.
+
+Gain over supply and temperature
+--------------------------------
+
+The gain row holds 1.00 MHz/uA within 2% at 27 C and 1.8 V at every process corner, with the
+code that the search picks at that condition. With that code held, the drift bench reads the
+gain at 1 uA at 1.71 and 1.89 V and -40, 27 and 85 C (same run, extracted core):
+
+.. list-table:: Change of the held gain against 27 C and 1.8 V (%)
+   :header-rows: 1
+
+   * - Corner
+     - 1.71 V, -40 C
+     - 1.71 V, 27 C
+     - 1.71 V, 85 C
+     - 1.89 V, -40 C
+     - 1.89 V, 27 C
+     - 1.89 V, 85 C
+   * - tt
+     - +5.94
+     - +4.05
+     - +2.40
+     - -2.05
+     - -3.66
+     - -5.77
+   * - ss_cold
+     - +6.19
+     - +4.21
+     - +2.23
+     - -1.86
+     - -3.83
+     - -5.74
+   * - ff_hot
+     - +5.55
+     - +4.09
+     - +2.31
+     - -2.15
+     - -3.90
+     - -5.79
+
+The supply coefficient of the held gain is -43% per volt at tt (-0.43% per 10 mV), and -45 and
+-44% per volt at ss_cold and ff_hot, from 1.71 to 1.89 V at 27 C. The temperature coefficient
+is -0.029% per kelvin at tt, and -0.031 and -0.027% per kelvin at ss_cold and ff_hot, from -40
+to 85 C averaged over the two supplies. The held gain therefore leaves the 2% band a few tens of
+millivolts from 1.8 V.
+Where the chip trims at its operating condition, the search holds 2% there: the calibration
+bench's search at the full corners gave 1.0004 MHz/uA at ss_cold (1.71 V, -40 C) and 0.9999 at
+ff_hot (1.89 V, 85 C).
 
 Supply current
 --------------

@@ -247,7 +247,8 @@ for the review of the changed core. E4 is carried by the model.
        the transistors give 1.81%, and agreement at 1 uA alone cannot show it.
      - medium
      - The model takes the dead time at 0.1, 1 and 10 uA from the core and interpolates it in
-       log I, and its agreement is printed at 0.1 and 10 uA too.
+       log I, and its agreement is printed at 0.1 and 10 uA too. G1 later replaced this dead
+       time with the latch delay, the Rz lead and the charge beyond C Vt.
      - calibration bench (agreement_0p1ua_signed_pct, agreement_10ua_signed_pct) at every
        corner; agreement row at 1 uA
    * - E5

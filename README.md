@@ -1,9 +1,11 @@
 # empico
 
 empico is a current-to-frequency converter IP for the light channel of an ambient-light sensor
-on SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA. The
-specification holds the gain within 2% after trim at every process corner, from 1.71 to 1.89 V
-and -40 to 85 C.
+on SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA and
+runs from 1.71 to 1.89 V and -40 to 85 C. A search at start-up trims the gain to within 2% at
+27 C and 1.8 V at every process corner. With that code held, the gain moves by about -0.43% per
+10 mV of supply and -0.029% per kelvin, and by at most 6.2% over the whole range. A search run
+at the operating condition trims to within 2% there.
 
 The input current charges two equal MIM ramp capacitors in turn. Each ramp ends when it
 crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that ramp and
@@ -36,7 +38,7 @@ The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every ro
 figure at each corner, the calibration at each corner and the main curves.
 
 The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
-commit c127afe), in which `signoff run signoff/empico.toml` simulated every row with
+commit 8856bc1), in which `signoff run signoff/empico.toml` simulated every row with
 empico_core extracted from its layout (area 18438 um2, capacitance only) and the mirror, kick,
 buffer and standard cells from their schematics. residual_dead_time comes from
 `signoff run signoff/empico_core.toml` on the core alone, extracted, and linearity_passives
@@ -46,7 +48,7 @@ rows use 8 fixed-seed samples at tt. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0019 | 0.9979 | 1.0050 |
+| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0019 | 1.0079 | 0.9995 |
 | function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0017 | 1.0006 | 0.9998 |
 | function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9972 to 1.0035 | | |
 | linearity (%), 0.1 to 10 uA | at most 2 | 0.74 | 1.27 | 0.77 |
@@ -59,12 +61,15 @@ rows use 8 fixed-seed samples at tt. The limits are the specification's.
 | startup (us after 1.71 V) | at most 5 | 0.67 | 0.19 | 1.22 |
 | startup_mismatch (us, worst of 8) | at most 5 | 0.80 | | |
 | supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
-| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.057 | 0.072 | 0.110 |
-| model_closed_form (%, own row, model alone at 0.1, 1 and 10 uA) | at most 0.05 | 0.0004 | 0.0003 | 0.0005 |
-| logic_bench (failed cases of 10, empico_cal around the model) | 0 | 0 | | |
+| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.159 | 0.266 | 0.137 |
+| agreement_code0 (%, own row, 1 uA, code 0) | at most 1 | 0.254 | 0.397 | 0.175 |
+| agreement_code63 (%, own row, 1 uA, code 63) | at most 1 | 0.049 | 0.038 | 0.080 |
+| agreement_3ua (%, own row, 3 uA, the picked code) | at most 1 | 0.329 | 0.205 | 0.147 |
+| model_closed_form (%, own row, model alone at its seven reads) | at most 0.05 | 0.0011 | 0.0017 | 0.0017 |
+| logic_bench (failed cases of 11, empico_cal around the model) | 0 | 0 | | |
 | logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | | |
-| flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 9.70 | | |
-| flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 0.142 | | |
+| flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 9.74 | | |
+| flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 0.167 | | |
 | flow_violations (routing, slew, capacitance, fanout, antenna) | 0 | 0 | | |
 | mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
 | mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
@@ -90,27 +95,43 @@ at ss_cold, when its reset lets go (core_bank, code 0). Above full scale the gai
 20 uA stretch row is missed at tt and ss_cold.
 
 Calibration, from the calibration bench in the same CI run: empico_cal around the model with
-1 uA applied, the gain on the transistors at its code, the model's dead time from the core and
-its agreement with the transistors. Each process is shown at 27 C and 1.8 V (the gain row) and
-at its full corner (the agreement row).
+1 uA applied, the gain on the transistors at its code, and the model's agreement with the
+transistors at 1 uA at the picked code and at codes 0, 32 and 63, and at 3 uA. Each process is
+shown at 27 C and 1.8 V (the gain row) and at its full corner (the agreement rows).
 
-| Condition | Untrimmed gain at code 32 (MHz/uA) | Code | Trimmed gain (MHz/uA) | td at 0.1 / 1 / 10 uA (ns) | Agreement at 0.1 / 1 / 10 uA (%) |
+| Condition | Untrimmed gain at code 32 (MHz/uA) | Code | Trimmed gain (MHz/uA) | Agreement at 1 uA, picked code / 0 / 32 / 63 (%) | Agreement at 3 uA (%) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.916 | 20 | 1.0019 | 61.9 / 9.3 / 0.44 | -0.02 / -0.06 / +0.23 |
-| ss, 27 C, 1.8 V | 0.814 | 9 | 0.9979 | 77.4 / 11.1 / 0.04 | +0.01 / +0.02 / +1.39 |
-| ff, 27 C, 1.8 V | 1.034 | 37 | 1.0050 | 33.7 / 6.5 / 0.66 | -0.38 / -0.40 / -0.83 |
-| ss_cold | 0.864 | 15 | 1.0004 | 80.0 / 12.8 / 0.30 | -0.01 / -0.07 / +0.67 |
-| ff_hot | 0.974 | 28 | 0.9999 | 19.2 / 5.5 / 0.50 | -0.09 / -0.11 / -0.07 |
+| tt, 27 C, 1.8 V | 0.916 | 20 | 1.0019 | -0.16 / -0.25 / -0.12 / -0.05 | -0.33 |
+| ss, 27 C, 1.8 V | 0.814 | 8 | 1.0079 | -0.27 / -0.33 / -0.12 / -0.02 | -0.56 |
+| ff, 27 C, 1.8 V | 1.034 | 38 | 0.9995 | -0.11 / -0.23 / -0.10 / -0.07 | -0.17 |
+| ss_cold | 0.864 | 15 | 1.0004 | -0.27 / -0.40 / -0.15 / -0.04 | -0.21 |
+| ff_hot | 0.974 | 28 | 0.9999 | -0.14 / -0.17 / -0.10 / -0.08 | -0.15 |
 
-The dead time here is what the core's half period holds beyond C(32) Vt / I, so it also carries
-the charge of the latch's slope-dependent delay. With the code-0 capacitance of the model moved
-so that the target lies just inside each end of the trim range, the search ends at code 0 or 1
-(trimmed gain 0.996 to 1.004 MHz/uA, untrimmed 0.76 to 0.84) and at code 63 (0.996 to 0.997,
-untrimmed 1.24 to 1.44) at every condition.
+The half period splits into the charge C Vt, the charge that C Vt leaves out, the latch delay
+and the lead of the ramp node over its bank (section Calibration below). At code 32:
+
+| Condition | Effective dead time at 0.1 / 1 / 10 uA (ns) | Latch delay at 0.1 / 1 / 10 uA (ns) | Lead Rz (C - Cr) (ns) | Residual at 0.1 / 1 / 10 uA (ns) | Charge beyond C Vt at 0.1 / 1 / 10 uA (fC) |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 61.9 / 9.28 / 0.44 | 21.0 / 11.5 / 4.76 | 4.90 | 16.1 / 6.57 / -0.13 | 4.6 / 2.7 / 5.5 |
+| ss, 27 C, 1.8 V | 77.4 / 11.1 / 0.04 | 26.6 / 13.6 / 5.68 | 6.41 | 20.2 / 7.15 / -0.73 | 5.7 / 3.9 / 7.3 |
+| ff, 27 C, 1.8 V | 33.7 / 6.52 / 0.66 | 11.7 / 9.36 / 4.01 | 3.63 | 8.11 / 5.73 / 0.39 | 2.6 / 0.8 / 2.6 |
+| ss_cold | 80.0 / 12.8 / 0.30 | 22.2 / 13.5 / 5.52 | 6.38 | 15.9 / 7.16 / -0.86 | 6.4 / 5.6 / 11.0 |
+| ff_hot | 19.2 / 5.49 / 0.50 | -0.13 / 7.88 / 4.00 | 3.72 | -3.85 / 4.15 / 0.28 | 2.3 / 1.4 / 2.2 |
+
+The effective dead time is the core's half period less C(32) Vt / I. The residual is the latch
+delay less the lead, and it is large at low current, where its charge is small. The latch delay
+at 0.1 uA is close to zero because Vt is read on the 0.1 uA ramp. With the model's code-0
+capacitance moved so that the target lies at codes 0.4 and 62.6 for the current that the search
+applied, the search ends at code 0 (trimmed gain 1.0018 to 1.0040 MHz/uA) and at code 63 (0.9963
+to 0.9977) at every condition, the codes that the rounding must give. The calibration bench also
+ran at the seven crossings of the specification's ranges, with trimmed gains of 0.9957 to 1.0079
+MHz/uA and agreement within 0.56% (doc/crossings.rst).
 
 signoff/pending lists what is open: the core's own residual dead time at four crossings, where
-whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 777 s of wall time and 69.0 CPU
-minutes (user and system) on eight cores, as .ci/run prints them (doc/notes/ci_time.rst).
+whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 918 s of wall time and
+81.4 CPU minutes (user and system) on eight cores, as .ci/run prints them
+(doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one corner, took
+about 3.7 minutes.
 
 ## Blocks
 
