@@ -4,8 +4,9 @@ empico is a current-to-frequency converter IP for the light channel of an ambien
 on SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA and
 runs from 1.71 to 1.89 V and -40 to 85 C. A search at start-up trims the gain to within 2% at
 27 C and 1.8 V at every process corner. With that code held, the gain moves by about -0.43% per
-10 mV of supply and -0.029% per kelvin, and by at most 6.2% over the whole range. A search run
-at the operating condition trims to within 2% there.
+10 mV of supply and -0.029% per kelvin at tt, and by at most 6.2% over the whole range (drift
+bench on the extracted core, CI run of commit 8856bc1). A search run at the operating condition
+trims to within 2% there.
 
 The input current charges two equal MIM ramp capacitors in turn. Each ramp ends when it
 crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that ramp and
