@@ -38,7 +38,8 @@ xdrive3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 xdrive4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
 xdrive5 code5 0 0 vdd vdd trim5 sky130_fd_sc_hd__inv_1
 
-xcore vdd 0 iin kick trim0 trim1 trim2 trim3 trim4 trim5 q qb empico_core
+* en on the supply: the core runs
+xcore vdd 0 iin kick trim0 trim1 trim2 trim3 trim4 trim5 vdd q qb empico_core
 
 * output buffer input and wire on q
 xloadn qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

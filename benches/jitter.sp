@@ -6,7 +6,7 @@ empico period jitter estimate from the noise of the ramp current, the latch, Rz 
 .param iph_bench=1u
 vdd vdd 0 {vdd} ac 1
 xpd ipd 0 empico_photodiode iph={iph_bench}
-xmirror vdd 0 ipd iout empico_mirror
+xmirror vdd 0 ipd vdd iout empico_mirror
 vprobe iout hold 0
 vhold hold 0 1.05
 hsense sense 0 vprobe 1e6

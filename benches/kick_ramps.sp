@@ -10,7 +10,7 @@ vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
 rsupply vdd_source vdd 1
 
 xpd ipd 0 empico_photodiode iph={iph}
-xdut vdd 0 ipd trim0 trim1 trim2 trim3 trim4 trim5 fout empico
+xdut vdd 0 ipd trim0 trim1 trim2 trim3 trim4 trim5 en fout empico
 
 * trim pins at the centre code 32, inputs inverted ahead of the drivers
 vcode_high code_high 0 pwl(0 0 {ramp} {vdd})
@@ -20,6 +20,9 @@ xdrive2 code_high 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
 xdrive3 code_high 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 xdrive4 code_high 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
 xdrive5 0 0 0 vdd vdd trim5 sky130_fd_sc_hd__inv_1
+
+* en high from a driver like the trim pins
+xdrive_en 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 * synchroniser flip-flop on fout, clock held low
 xclock vdd 0 0 vdd vdd clock sky130_fd_sc_hd__inv_1

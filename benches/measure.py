@@ -84,3 +84,61 @@ def startup_delay(times, values, level, supply_instant, settled_periods=4, toler
                 and abs(second / steady[-sense] - 1) <= tolerance):
             return start - supply_instant
     raise MeasureError("no edge after the supply instant is followed by two settled half periods")
+
+
+def steady_period(edges, settled_periods=4):
+    """Whole period of the steady state: the median of the last settled_periods periods."""
+    need = 2 * settled_periods + 1
+    if len(edges) < need:
+        raise MeasureError(f"only {len(edges)} edges: too few to find the steady state")
+    tail = edges[-need:]
+    spans = sorted(later[0] - earlier[0] for earlier, later in zip(tail, tail[2:]))
+    return spans[len(spans) // 2]
+
+
+def first_period_error(times, values, level, instant, settled_periods=4):
+    """Signed error in percent of the first whole period after instant (from the first edge to
+    the next edge of the same sense) against the steady whole period."""
+    edges = crossings(times, values, level)
+    after = [edge for edge in edges if edge[0] >= instant]
+    if len(after) < 3:
+        raise MeasureError(f"only {len(after)} edges after the instant: no whole period")
+    steady = steady_period(edges, settled_periods)
+    return 100.0 * ((after[2][0] - after[0][0]) / steady - 1)
+
+
+def first_crossing(times, values, level, sense):
+    """Time of the first crossing of level in the given sense (+1 rising, -1 falling)."""
+    for time, edge_sense in crossings(times, values, level):
+        if edge_sense == sense:
+            return time
+    raise MeasureError(f"no {'rising' if sense > 0 else 'falling'} crossing of {level}")
+
+
+def glitches(times, values, high, instant, shortest):
+    """Output pulses after instant that a counter could miscount, and the time the output takes
+    to settle.
+
+    A pulse is the time between two successive crossings of high/2; each that ends after instant
+    and is shorter than shortest counts. A runt, the output leaving a rail by more than a tenth
+    of high and coming back without crossing high/2, counts whatever its width. The settling
+    time is the last crossing of a tenth, a half or nine tenths of high after instant, less
+    instant, and 0 when there is none. Returns (count, settling time)."""
+    if not high > 0:
+        raise MeasureError("the high level must be positive")
+    events = []
+    for name, fraction in (("low", 0.1), ("mid", 0.5), ("high", 0.9)):
+        events += [(time, name, sense) for time, sense in crossings(times, values, fraction * high)]
+    events.sort()
+    count = 0
+    middle = [event for event in events if event[1] == "mid"]
+    for (start, _, _), (end, _, _) in zip(middle, middle[1:]):
+        if end > instant and end - start < shortest:
+            count += 1
+    # a runt leaves the high band falling and re-enters it rising, or the low band rising and
+    # falling, with no crossing of the middle between
+    for (_, name, sense), (end, next_name, next_sense) in zip(events, events[1:]):
+        if end > instant and name == next_name and (name, sense, next_sense) in (("high", -1, 1), ("low", 1, -1)):
+            count += 1
+    late = [time for time, _, _ in events if time > instant]
+    return count, (max(late) - instant if late else 0.0)

@@ -4,7 +4,7 @@ empico_mirror ratio against input current and output voltage
 .param iph_bench=1u
 vdd vdd 0 {vdd}
 xpd ipd 0 empico_photodiode iph={iph_bench}
-xmirror vdd 0 ipd iout empico_mirror
+xmirror vdd 0 ipd vdd iout empico_mirror
 vprobe iout hold 0
 vhold hold 0 1.05
 

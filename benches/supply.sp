@@ -49,6 +49,19 @@ meas tran low_last when v(fout)=0.9 rise=2 td=100n
 meas tran low_average avg i(vsupply) from=$&low_first to=$&low_last
 let idd_0p1ua = -low_average*1e6
 
+set low_text = "$&idd_0p1ua"
+
+* 1 nA with en high, over the first whole period, to set beside the current with en low that
+* the off_supply bench prints; the period is about 1 ms, so the step is long between the flips
+alterparam iph = 1n
+reset
+save fout vsupply#branch
+tran 1u 1.6m 0 1u
+meas tran dark_first when v(fout)=0.9 rise=1 td=100n
+meas tran dark_last when v(fout)=0.9 rise=2 td=100n
+meas tran dark_average avg i(vsupply) from=$&dark_first to=$&dark_last
+let idd_1na = -dark_average*1e6
+
 compose high values $high_text
 let idd = high[0]
 let input_ua = high[1]
@@ -60,6 +73,8 @@ echo "input_ua = $&input_ua"
 echo "mirror_branches_ua = $&mirror_branches_ua"
 echo "core_and_buffer_ua = $&core_and_buffer_ua"
 echo "idd_1ua_ua = $&idd_1ua"
+let idd_0p1ua = $low_text
 echo "idd_0p1ua_ua = $&idd_0p1ua"
+echo "idd_1na_ua = $&idd_1na"
 .endc
 .end

@@ -1,5 +1,5 @@
 * whole-circuit fixture shared by the row benches
-.param iph=1u code=32 ramp=1u clock_period=20n clock_delay=10n powered=0
+.param iph=1u code=32 ramp=1u clock_period=20n clock_delay=10n powered=0 enable=1 en_toggle=1
 
 * trapezoidal integration stalled on the clock edges at 10 uA, gear did not
 * With the default truncation tolerance and a 2 ns maximum step, the gain read over one period
@@ -19,7 +19,7 @@ rlogic vlogic_in vlogic 1
 
 * photodiode and converter
 xpd ipd 0 empico_photodiode iph={iph}
-xdut vdd 0 ipd trim0 trim1 trim2 trim3 trim4 trim5 fout empico
+xdut vdd 0 ipd trim0 trim1 trim2 trim3 trim4 trim5 en fout empico
 
 * powered start
 * The latch is set with ramp 1 charging from 0 V, because an operating point leaves it
@@ -49,6 +49,13 @@ xdrive2 code2 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__inv_1
 xdrive3 code3 0 0 vlogic vlogic trim3 sky130_fd_sc_hd__inv_1
 xdrive4 code4 0 0 vlogic vlogic trim4 sky130_fd_sc_hd__inv_1
 xdrive5 code5 0 0 vlogic vlogic trim5 sky130_fd_sc_hd__inv_1
+
+* en from a logic driver like the trim pins: level enable from the start, the other level from
+* en_toggle on (a bench that keeps en sets en_toggle far beyond its run)
+ven en_source 0 pwl(0 {powered*(1-enable)*vdd} {ramp} {(1-enable)*vdd} {en_toggle} {(1-enable)*vdd}
++ {en_toggle+0.2n} {enable*vdd})
+ren en_source en_code 1k
+xdrive_en en_code 0 0 vlogic vlogic en sky130_fd_sc_hd__inv_1
 
 * 50 MHz calibration clock and the first synchroniser flip-flop on fout
 * a bench that holds the clock sets clock_period far beyond its run, which leaves it high

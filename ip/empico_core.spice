@@ -1,4 +1,4 @@
-.subckt empico_core vdd vss iin kick trim0 trim1 trim2 trim3 trim4 trim5 q qb
+.subckt empico_core vdd vss iin kick trim0 trim1 trim2 trim3 trim4 trim5 en q qb
 
 * steering switches
 xsteer1 ramp1 q iin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -377,10 +377,24 @@ xdethold det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 xstretchset stretch detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstretchdrain stretch vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstretchcap stretch vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xstretchinvp stretchb stretch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stretchb is a nor of stretch and sleep, so power-down acts through the same devices as a
+* recovery; the series pfets are twice as wide, which keeps the inverter's pull-up
+xstretchinvp stretchbmid stretch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstretchsleepp stretchb sleep stretchbmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstretchinvn stretchb stretch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstretchsleepn stretchb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrecp recover stretchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrecn recover stretchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down
+* en low cuts the mirror's output at once, so the ramps stop where they are and no flip starts;
+* sleep rises through the long pfet some 70 to 200 ns later and the recovery action then holds
+* both ramps and banks discharged and the latch with q high; the wait is longer than any fout
+* pulse that counts as a glitch, so a latch that has just flipped keeps its state for 20 ns at
+* least before it is set; en high clears sleep at once through the short nfet
+xsleepn sleep en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsleepp sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsleepcap sleep vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * recovery action
 * both banks are reset and qb is held low, so the latch leaves with q high and ramp 2 charging

@@ -310,14 +310,18 @@ set devices {
     {stretchinvn nfet_01v8 0.42 0.15 stretchb stretch vss}
     {recn nfet_01v8 0.42 0.15 recover stretchb vss}
     {bankreset1 nfet_01v8 0.84 0.15 bank1 reset1 vss}
+    {stretchsleepn nfet_01v8 0.42 0.15 stretchb sleep vss}
+    {sleepn nfet_01v8 0.42 0.15 sleep en vss}
     {detp1 pfet_01v8 0.42 0.15 detupper qd vdd}
     {detp2 pfet_01v8 0.42 0.15 detlower qbd detupper}
     {detlim pfet_01v8 0.42 8 det vss detlower}
     {detinvp pfet_01v8 0.42 0.15 detb det vdd}
     {dethold pfet_01v8 0.42 1 det detb vdd}
     {stretchset pfet_01v8 0.84 0.15 stretch detb vdd}
-    {stretchinvp pfet_01v8 0.42 0.15 stretchb stretch vdd}
+    {stretchinvp pfet_01v8 0.84 0.15 stretchbmid stretch vdd}
     {recp pfet_01v8 0.84 0.15 recover stretchb vdd}
+    {stretchsleepp pfet_01v8 0.84 0.15 stretchb sleep stretchbmid}
+    {sleepp pfet_01v8 0.42 6 sleep en vdd}
     {goto 40.0}
     {rzn1_0 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
     {rzn1_1 nfet_01v8 2.22 0.5 ramp1 vdd rzmid1}
@@ -381,7 +385,7 @@ set devices {
 set track_order {
     bank1 bank2 qmid qbmid qdb qbdb qd qbd recover reset1 reset2 qf qbf reset1mid reset2mid
     det detb detupper detlower stretch stretchb rzmid1 rzmid2
-    ramp1 vss q vdd qb iin ramp2 kick qbdummy
+    ramp1 vss q vdd qb iin ramp2 kick qbdummy stretchbmid sleep en
 }
 
 # small mim with its top and bottom plates each taken to a metal4 drop
@@ -493,13 +497,42 @@ via3 [expr {$row_end + 19.0}] [expr {$ntap_y + 0.25}]
 rect m3 [expr {$row_end + 18.8}] [expr {$ntap_y - 0.1}] [expr {$row_end + 19.2}] [expr {$ntap_y + 0.6}]
 drop vdd [expr {$row_end + 19.0}] [expr {$ntap_y + 0.25}] m4
 
-# detector and stretch capacitors above the pfet row, their drops past its end
+# detector, stretch and sleep capacitors above the pfet row, their drops past its end
 set cap_y [expr {$ntap_y + 3.0}]
 foreach {net x} [list det [expr {$row_end + 1.0}] stretch [expr {$row_end + 10.0}]] {
     lassign [plate_cap $net $x $cap_y 5.0] top_x top_y bottom_x bottom_y
     drop $net $top_x $top_y m4
     drop vss $bottom_x $bottom_y m4
 }
+
+# sleep capacitor above the left end of the pfet row, wide and low, so the core grows by a
+# micron at most; each plate drops on metal4 at an x 0.65 um clear of every other metal4 stub,
+# which the long pfets there leave free
+proc clear_x {low high taken} {
+    global ends
+    for {set x $low} {$x < $high} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach end $ends {
+            if {[lindex $end 3] eq "m4" && abs([lindex $end 1] - $x) < 0.65} { set clear 0; break }
+        }
+        foreach other $taken { if {abs($other - $x) < 0.65} { set clear 0 } }
+        if {$clear} { return $x }
+    }
+    error "no clear x for a drop between $low and $high"
+}
+set sleep_x 2.0
+set sleep_w 24.0
+set sleep_h 6.0
+rect m3 [expr {$sleep_x-0.2}] [expr {$cap_y-0.2}] [expr {$sleep_x+$sleep_w+0.2}] [expr {$cap_y+$sleep_h+0.2}]
+rect mimcap $sleep_x $cap_y [expr {$sleep_x+$sleep_w}] [expr {$cap_y+$sleep_h}]
+rect mimcc [expr {$sleep_x+0.2}] [expr {$cap_y+0.2}] [expr {$sleep_x+$sleep_w-0.2}] [expr {$cap_y+$sleep_h-0.2}]
+rect m4 [expr {$sleep_x+0.195}] [expr {$cap_y+0.195}] [expr {$sleep_x+$sleep_w-0.195}] [expr {$cap_y+$sleep_h-0.195}]
+set top_drop [clear_x [expr {$sleep_x + 0.6}] [expr {$sleep_x + $sleep_w - 0.6}] {}]
+drop sleep $top_drop [expr {$cap_y + 0.6}] m4
+set bottom_drop [clear_x [expr {$sleep_x + 0.6}] [expr {$sleep_x + $sleep_w - 0.6}] [list $top_drop]]
+rect m3 [expr {$bottom_drop-0.3}] [expr {$cap_y-1.4}] [expr {$bottom_drop+0.3}] [expr {$cap_y-0.2}]
+via3 $bottom_drop [expr {$cap_y-1.0}]
+drop vss $bottom_drop [expr {$cap_y-1.0}] m4
 
 # channel: each net on one metal3 track; nets whose spans are apart share a track, and the
 # ramps keep a track of their own
@@ -599,7 +632,7 @@ foreach net $nets {
     rect m3 [expr {$low-0.2}] [expr {$track_y-0.2}] [expr {$high+0.8}] [expr {$track_y+0.2}]
     set label [lindex [split $net :] 0]
     if {[string match *:p $net]} continue
-    set port [expr {[lsearch -exact {vdd vss iin kick q qb} $label] >= 0}]
+    set port [expr {[lsearch -exact {vdd vss iin kick en q qb} $label] >= 0}]
     name_net $label metal3 [expr {$high+0.5}] $track_y $port
 }
 dict for {net x} $jumpers {

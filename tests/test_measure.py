@@ -187,3 +187,102 @@ def test_startup_post(tmp_path):
     assert float(result.stdout.split(" = ")[1]) == pytest.approx(1.2, abs=0.01)
     (tmp_path / "startup_instant.txt").write_text("1.8\n")
     assert run_post("startup_post.py", tmp_path).returncode != 0
+
+
+# power-down: wake-up period error and sleep glitches
+
+from measure import first_crossing, first_period_error, glitches  # noqa: E402
+
+
+def test_first_period_error_known_answer():
+    # after the instant the first whole period is 1.1 us against a steady 1 us: +10%
+    edges = [2.0e-6, 2.6e-6, 3.1e-6] + steady_edges(3.6e-6, 30)
+    times, values = square(edges, 25e-6)
+    assert first_period_error(times, values, 0.9, 1.5e-6) == pytest.approx(10.0, abs=0.3)
+
+
+def test_first_period_error_sign():
+    # a first period of 0.8 us reads -20%, not +20%
+    edges = [2.0e-6, 2.4e-6, 2.8e-6] + steady_edges(3.3e-6, 30)
+    times, values = square(edges, 25e-6)
+    assert first_period_error(times, values, 0.9, 1.5e-6) == pytest.approx(-20.0, abs=0.3)
+
+
+def test_first_period_error_needs_a_period():
+    times, values = square([2.0e-6, 2.5e-6], 4e-6)
+    with pytest.raises(MeasureError):
+        first_period_error(times, values, 0.9, 1.5e-6)
+
+
+def test_first_crossing_sense():
+    times, values = square([1e-7, 3e-7], 5e-7)
+    assert first_crossing(times, values, 0.9, -1) == pytest.approx(3e-7, abs=1e-9)
+    assert first_crossing(times, values, 0.9, 1) == pytest.approx(1e-7, abs=1e-9)
+    with pytest.raises(MeasureError):
+        first_crossing(times, [0.0] * len(times), 0.9, 1)
+
+
+def shaped(points, end, step=0.1e-9):
+    """A waveform through the listed (time, level) corners, sampled every step."""
+    times, values, time = [], [], 0.0
+    while time <= end:
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                values.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+                break
+        times.append(time)
+        time += step
+    return times, values
+
+
+def test_glitch_counts_a_short_pulse_after_the_instant():
+    # low from 100 ns, a 12 ns low pulse ending after the 105 ns instant, then high for good
+    times, values = square([50e-9, 100e-9, 112e-9], 400e-9, step=0.1e-9)
+    count, settle = glitches(times, values, 1.8, 105e-9, 20e-9)
+    assert count == 1
+    assert settle == pytest.approx(7e-9, abs=0.2e-9)
+
+
+def test_glitch_leaves_a_long_pulse_and_earlier_pulses():
+    # a 10 ns pulse that ends before the instant, then a 40 ns pulse across it
+    times, values = square([50e-9, 60e-9, 100e-9, 140e-9], 400e-9, step=0.1e-9)
+    count, settle = glitches(times, values, 1.8, 110e-9, 20e-9)
+    assert count == 0
+    assert settle == pytest.approx(30e-9, abs=0.2e-9)
+
+
+def test_glitch_limit_is_not_doubled():
+    # pulses of 15 and 30 ns against a 20 ns limit: one counts, in either order
+    for edges in ([100e-9, 115e-9, 200e-9, 230e-9], [100e-9, 130e-9, 200e-9, 215e-9]):
+        times, values = square(edges, 400e-9, step=0.1e-9)
+        count, _ = glitches(times, values, 1.8, 90e-9, 20e-9)
+        assert count == 1
+
+
+def test_glitch_counts_a_runt():
+    # high, a dip to 1.2 V that never reaches 0.9 V, high again
+    times, values = shaped([(0, 1.8), (100e-9, 1.8), (102e-9, 1.2), (104e-9, 1.8), (300e-9, 1.8)], 300e-9)
+    count, settle = glitches(times, values, 1.8, 50e-9, 20e-9)
+    assert count == 1
+    assert settle == pytest.approx(53.4e-9, abs=0.2e-9)
+
+
+def test_glitch_static_output():
+    times, values = shaped([(0, 0.0), (300e-9, 0.0)], 300e-9)
+    assert glitches(times, values, 1.8, 50e-9, 20e-9) == (0, 0.0)
+
+
+def test_glitch_bad_input_fails():
+    with pytest.raises(MeasureError):
+        glitches([0.0], [0.0], 1.8, 0.0, 20e-9)
+    with pytest.raises(MeasureError):
+        glitches([0.0, 1e-9], [0.0, 1.8], 0.0, 0.0, 20e-9)
+
+
+def test_glitch_counts_a_runt_from_low_only_after_the_instant():
+    # two bumps from 0 V to 0.6 V: one before the instant, one after it
+    corners = [(0, 0.0), (20e-9, 0.0), (22e-9, 0.6), (24e-9, 0.0), (100e-9, 0.0), (102e-9, 0.6),
+               (104e-9, 0.0), (300e-9, 0.0)]
+    times, values = shaped(corners, 300e-9)
+    count, _ = glitches(times, values, 1.8, 50e-9, 20e-9)
+    assert count == 1

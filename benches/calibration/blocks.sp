@@ -5,7 +5,7 @@
 * mirror alone at 1 uA, its output held where the steering switch holds it
 .param iph_mirror=1u
 xpd_mirror ipd_mirror 0 empico_photodiode iph={iph_mirror}
-xmirror_alone vdd 0 ipd_mirror iout_mirror empico_mirror
+xmirror_alone vdd 0 ipd_mirror vdd iout_mirror empico_mirror
 vprobe_mirror iout_mirror hold_mirror 0
 vhold_mirror hold_mirror 0 1.05
 
