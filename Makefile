@@ -5,6 +5,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := trip_point mirror_ratio core_handoff core_recovery core_deadtime core_bank dark_supply kick_ramps
+POWER_DOWN_BENCHES := off_supply wake_up sleep_glitches
 CROSSINGS := sf fs ss_hot ff_hot_low_supply ss_cold_high_supply ff_hot_passives_high ss_cold_passives_low
 RAMPS := ramp_1us ramp_100us ramp_1ms
 
@@ -67,7 +68,7 @@ blocks: build
 # one run a bench and corner, each in its own folder, so 'make -j8 crossings' runs them side by side;
 # the calibration runs at each crossing and at its process at 27 C and 1.8 V, and the conversion
 # bench's own search is run at both too
-CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) trim_range linearity calibration conversion, \
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) $(POWER_DOWN_BENCHES) trim_range linearity calibration conversion, \
                    $(foreach corner,$(CROSSINGS),$(bench)@$(corner))) \
                  $(foreach corner,$(RAMPS),kick_ramps@$(corner))
 ROOM_RUNS := $(foreach corner,$(CROSSINGS),conversion@$(corner))

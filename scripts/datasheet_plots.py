@@ -144,6 +144,25 @@ def plot_startup(spec, out):
     figure.savefig(os.path.join(out, "startup.png"), dpi=90)
 
 
+def plot_power_down(spec, out):
+    """fout and en at wake-up and when en falls early in the low half period, tt, 1 uA."""
+    figure, (wake_axes, sleep_axes) = plt.subplots(1, 2, figsize=(8, 3.2))
+    wake = read_columns(os.path.join(spec, "wake_up", "tt", "wake_wave.txt"), 4)
+    sleep = read_columns(os.path.join(spec, "sleep_glitches", "tt", "sleep_wave_2.txt"), 4)
+    for axes, rows, title in ((wake_axes, wake, "en rising, tt, 1 uA"),
+                              (sleep_axes, sleep, "en falling 2% into a low half, tt, 1 uA")):
+        axes.plot([row[0] * 1e6 for row in rows], [row[1] for row in rows], linewidth=0.8, label="fout")
+        axes.plot([row[0] * 1e6 for row in rows], [row[3] for row in rows], "--", linewidth=0.8, label="en")
+        axes.set_xlabel("time (us)")
+        axes.set_ylabel("V")
+        axes.set_title(title)
+    wake_axes.set_xlim(0.5, 5.0)
+    sleep_axes.set_xlim(sleep[-1][0] * 1e6 - 2.0, sleep[-1][0] * 1e6)
+    wake_axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "power_down.png"), dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", default=os.path.join(ROOT, "build", "signoff", "empico", "spec"))
@@ -158,6 +177,7 @@ def main():
     plot_gain_code(arguments.spec, parameters, arguments.out)
     plot_drift(arguments.spec, arguments.out)
     plot_startup(arguments.spec, arguments.out)
+    plot_power_down(arguments.spec, arguments.out)
     return 0
 
 
