@@ -52,11 +52,12 @@ let idd_0p1ua = -low_average*1e6
 set low_text = "$&idd_0p1ua"
 
 * 1 nA with en high, over the first whole period, to set beside the current with en low that
-* the off_supply bench prints; the period is about 1 ms, so the step is long between the flips
+* the off_supply bench prints; the period is about 1.1 ms at tt and 1.3 ms at ss, so the step
+* is long between the flips
 alterparam iph = 1n
 reset
 save fout vsupply#branch
-tran 1u 1.6m 0 1u
+tran 1u 2.6m 0 1u
 meas tran dark_first when v(fout)=0.9 rise=1 td=100n
 meas tran dark_last when v(fout)=0.9 rise=2 td=100n
 meas tran dark_average avg i(vsupply) from=$&dark_first to=$&dark_last

@@ -60,10 +60,13 @@ xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * out of iout at 85 C far below the 1 nA that is 1% at 0.1 uA
 xoutput_switch iout readyb output vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdump output readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the timer charges through the long pfet and is cleared at once through the short nfet
+* the timer charges through two long pfets in series and is cleared at once through the short
+* nfet; a single 0.42/20 pfet stops ngspice at ss (its model's Pclm turns negative), so the
+* length is made of two 0.42/8, the geometry of the core's detector pfet
 xwaken wake enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwakep wake enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwakecap wake vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xwakep0 wake enb wakemid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwakep1 wakemid enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwakecap wake vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xreadybn readyb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreadybp readyb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends empico_mirror

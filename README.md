@@ -21,14 +21,18 @@ converter of D. Imbrea, "Linear Current-to-Frequency Converter with Wide Output 
 trimmed.
 
 ```
-            vdd                          trim0..trim5 (pins)
-             |                                |
- photodiode  |   +---------------+   iramp   +------------------------------+
+                      en (pin)
+                      |
+            vdd       +-----------------------------+     trim0..trim5 (pins)
+             |        |                             |           |
+ photodiode  |   +----v----------+   iramp   +------v-----------v-----------+
  (bench) ipd +---| empico_mirror |---------->| empico_core                  |  q   +---------------+  fout
-             |   | cascoded 1:1  |           | ramp banks with Rz, trim     |----->| empico_buffer |-----> D of the
-             |   +---------------+           | arrays, steering and reset   |      +---------------+       synchroniser
-             |                               | switches, NOR2 latch,        |                              flip-flop
-             |   +---------------+   kick    | dead-state detector          |
+             |   | cascoded 1:1, |           | ramp banks with Rz, trim     |----->| empico_buffer |-----> D of the
+             |   | input clamp,  |           | arrays, steering and reset   |      +---------------+       synchroniser
+             |   | output steer  |           | switches, NOR2 latch,        |                              flip-flop
+             |   +---------------+           | dead-state detector, sleep   |
+             |                               | timer                        |
+             |   +---------------+   kick    |                              |
              +---| empico_kick   |---------->|                              |
                  +---------------+           +------------------------------+
 ```
