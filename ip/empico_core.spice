@@ -387,11 +387,12 @@ xrecp recover stretchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xrecn recover stretchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down
-* en low cuts the mirror's output at once, so the ramps stop where they are and no flip starts;
-* sleep rises through the long pfet some 70 to 200 ns later and the recovery action then holds
-* both ramps and banks discharged and the latch with q high; the wait is longer than any fout
-* pulse that counts as a glitch, so a latch that has just flipped keeps its state for 20 ns at
-* least before it is set; en high clears sleep at once through the short nfet
+* en low cuts the mirror's output at once, so the ramps stop where they are and only a flip
+* already under way completes; sleep rises through the long pfet some 100 to 250 ns later, and
+* the recovery action then holds both ramps and banks discharged and the latch with q high; the
+* wait is longer than any fout pulse that counts as a glitch, so a latch that has just flipped
+* keeps its state for 20 ns at least before it is set; en high clears sleep at once through the
+* short nfet
 xsleepn sleep en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsleepp sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsleepcap sleep vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -42,8 +42,8 @@ xclamp iin enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * with iin at vss the mirror devices are fully on: the cascode gate taken to vdd blocks the input
 * leg, and it is pulled up by en directly, ahead of the clamp, which comes one inverter later
 xcascode_off cascode_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the replica's gate is iin too, so its leg is opened; the switch sits below the replica,
-* where it leaves the replica 1 V of drain headroom
+* the replica's gate is iin too, so its leg is opened; the switch sits below the replica, at
+* the sink diode's half a volt, where the replica keeps over 1 V across it and stays saturated
 xreplica_cut replica_top en replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * smallest inverter for the clamp's gate
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,9 +55,10 @@ xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * en is low and for about 0.5 us after en rises the output leg's current is steered to vss, so
 * the output devices already sit at their operating point when it turns to iout; en falling
 * steers it away again within a few gate delays
-* 4/0.15 drops 12 mV at 10 uA and ss_cold, out of the 0.4 V that the output keeps at 1.3 V and
+* 4/0.15 drops 23 mV at 10 uA and ss_cold, out of the 0.4 V that the output keeps at 1.3 V and
 * 1.71 V; the dump only has to hold the leg's settled current, and its length keeps its leakage
-* out of iout at 85 C far below the 1 nA that is 1% at 0.1 uA
+* out of iout small against the 1 nA that is 1% at 0.1 uA (with the clamp and the dump added the
+* mirror_ratio bench at ff_hot moved from 0.026 to 0.071%)
 xoutput_switch iout readyb output vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdump output readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the timer charges through two long pfets in series and is cleared at once through the short
