@@ -341,3 +341,76 @@ The trip point was also run over 1.71, 1.8 and 1.89 V and -40, 27 and 85 C at tt
 and ff_hot (``make blocks``) on the schematic of the first circuit. At tt it moved from 0.804
 to 0.853 V with supply and by less than 0.01 V with temperature, and over the three corners it
 spanned 0.761 to 0.880 V.
+
+Power-down at the crossings
+---------------------------
+
+The three power-down benches ran at every crossing (``make -j8`` of their runs of
+``make crossings`` on the tree of commit 82138b0, 2026-12-25, extracted core, no mismatch). The
+supply and the photodiode's voltage are with en low and 10 uA of light; the wake-up and the
+first period are at 1 uA from en rising; the glitches and the static time are the worst of
+the four phases at 1 uA at which en falls. After a 1 us supply ramp with en low, q was high at
+every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply with en low (uA)
+     - Photodiode (mV)
+     - Wake-up (us)
+     - First period (%)
+     - Glitches
+     - Static after (us)
+   * - sf
+     - 0.0005
+     - -9.2
+     - 0.90
+     - -1.0
+     - 0
+     - 0.16
+   * - fs
+     - 0.18
+     - -9.9
+     - 1.00
+     - -1.2
+     - 0
+     - 0.16
+   * - ss_hot
+     - 0.012
+     - -13.2
+     - 1.12
+     - -1.3
+     - 0
+     - 0.23
+   * - ff_hot_low_supply
+     - 0.51
+     - -12.2
+     - 0.83
+     - -2.1
+     - 0
+     - 0.15
+   * - ss_cold_high_supply
+     - 0.0003
+     - -6.8
+     - 1.06
+     - -0.29
+     - 0
+     - 0.16
+   * - ff_hot_passives_high
+     - 0.59
+     - -11.2
+     - 0.98
+     - -0.82
+     - 0
+     - 0.14
+   * - ss_cold_passives_low
+     - 0.0002
+     - -7.5
+     - 0.97
+     - -0.72
+     - 0
+     - 0.20
+
+Every figure meets its row's limit (off_supply 1 uA, off_photodiode_bias 50 mV, wake_up 5 us,
+wake_first_period 10%, sleep_glitches 0, sleep_static 1 us).

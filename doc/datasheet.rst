@@ -6,7 +6,9 @@ SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz p
 from 1.71 to 1.89 V and -40 to 85 C. Its calibration logic empico_cal trims the gain at start-up
 to within 2% at 27 C and 1.8 V at every process corner. With that code held, the gain follows
 supply and temperature as the section Gain over supply and temperature gives, and a search run
-at the operating condition trims to within 2% there.
+at the operating condition trims to within 2% there. With en low the channel is powered down: it
+draws 6 nA at tt with 10 uA of light, holds the photodiode at zero bias and fout high, and gives
+its first good edge about 1 us after en rises (section Power-down).
 
 The input current is mirrored onto two MIM ramp capacitors that charge in turn. Each ramp ends
 when it crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that
@@ -16,7 +18,7 @@ capacitance, and empico_cal sets the code by timing 32 output periods against a 
 while a reference current of 1 uA is applied.
 
 Unless a figure says otherwise it comes from the CI run of 2026-12-25 on a clean clone, commit
-8856bc1 (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
+82138b0 (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
 signoff/empico_passives.toml), with empico_core extracted from its layout (capacitance only)
 and the mirror, kick, buffer and standard cells simulated from their schematics. The sign-off
 tool words such whole-circuit figures "on the schematic", because only the core is drawn.
@@ -39,9 +41,13 @@ Pins
    * - trim0 .. trim5
      - in
      - trim code, trim5 the MSB; a higher code adds ramp capacitance and lowers the gain
+   * - en
+     - in
+     - enable, active high, asynchronous; low powers the channel down (section Power-down)
    * - fout
      - out
-     - square wave at 1.00 MHz per uA, driving one sky130_fd_sc_hd flip-flop input
+     - square wave at 1.00 MHz per uA, driving one sky130_fd_sc_hd flip-flop input; static high
+       while en is low
 
 .. list-table:: empico_cal
    :header-rows: 1
@@ -113,49 +119,49 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - Netlist
    * - gain at 27 C, 1.8 V, code from empico_cal (MHz/uA)
      - 0.98 to 1.02
-     - 1.0019
-     - 1.0079
-     - 0.9995
+     - 1.0018
+     - 1.0078
+     - 0.9994
      - extracted core
    * - function (MHz/uA at 1 uA, searched code, clock running)
      - 0.98 to 1.02
-     - 1.0017
-     - 1.0006
+     - 1.0015
+     - 1.0005
      - 0.9998
      - extracted core
    * - function_mismatch (MHz/uA)
      - 0.98 to 1.02
-     - 0.9972 to 1.0035
+     - 0.9961 to 1.0036
      -
      -
      - extracted core
    * - linearity, 0.1 to 10 uA (%)
      - at most 2
-     - 0.74
-     - 1.27
-     - 0.77
+     - 0.78
+     - 1.30
+     - 0.83
      - extracted core
    * - linearity_typical (%, stretch)
      - at most 1
-     - 0.74
+     - 0.78
      -
      -
      - extracted core
    * - linearity_20ua (%, stretch)
      - at most 3
-     - 3.19 (missed)
-     - 4.93 (missed)
-     - 1.78
+     - 3.15 (missed)
+     - 4.78 (missed)
+     - 1.76
      - extracted core
    * - drift, worst of six supply and temperature points (%)
      - at most 10
      - 5.94
-     - 6.19
-     - 5.79
+     - 6.21
+     - 5.78
      - extracted core
    * - trim_top (%)
      - at least 3
-     - 19.0
+     - 18.9
      - 16.2
      - 22.3
      - extracted core
@@ -167,19 +173,19 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - extracted core
    * - trim_step (%)
      - at most 1.2
-     - 0.938
+     - 0.929
      -
      -
      - extracted core
    * - startup after 1.71 V on a 10 us ramp (us)
      - at most 5
-     - 0.67
-     - 0.19
-     - 1.22
+     - 0.63
+     - 0.57
+     - 1.07
      - extracted core
    * - startup_mismatch (us)
      - at most 5
-     - 0.80
+     - 1.00
      -
      -
      - extracted core
@@ -191,63 +197,63 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - extracted core
    * - agreement, model against transistors at 1 uA and the picked code (%)
      - at most 1
-     - 0.159
-     - 0.266
-     - 0.137
+     - 0.164
+     - 0.290
+     - 0.132
      - model and extracted core
    * - agreement_code0, at 1 uA and code 0 (%, own)
      - at most 1
-     - 0.254
-     - 0.397
-     - 0.175
+     - 0.258
+     - 0.419
+     - 0.161
      - model and extracted core
    * - agreement_code63, at 1 uA and code 63 (%, own)
      - at most 1
-     - 0.049
-     - 0.038
-     - 0.080
+     - 0.053
+     - 0.069
+     - 0.066
      - model and extracted core
    * - agreement_3ua, at 3 uA and the picked code (%, own)
      - at most 1
-     - 0.329
-     - 0.205
-     - 0.147
+     - 0.342
+     - 0.267
+     - 0.135
      - model and extracted core
    * - model_closed_form (%, own)
      - at most 0.05
-     - 0.0011
-     - 0.0017
-     - 0.0017
+     - 0.0008
+     - 0.0021
+     - 0.0016
      - model
    * - linearity_passives (%, own, ff_hot_passives_high and ss_cold_passives_low)
      - at most 2
-     - 1.22 and 1.72
+     - 1.22 and 1.62
      -
      -
      - extracted core
    * - mirror_ratio (%, own)
      - at most 0.3
-     - 0.021
-     - 0.074
-     - 0.026
+     - 0.022
+     - 0.069
+     - 0.071
      - schematic
    * - mirror_ratio_mismatch (%, own)
      - at most 0.3
-     - 0.126
+     - 0.123
      -
      -
      - schematic
    * - residual_dead_time (ns, own)
      - at most 0.3
-     - 0.166
-     - 0.261
-     - 0.042
+     - 0.162
+     - 0.252
+     - 0.043
      - extracted core
    * - reset_at_flip (nA, own)
      - at most 10
      - 0.051
      - 0.049
-     - 0.081
+     - 0.085
      - extracted core
    * - dead_state_recovery (own)
      - 1
@@ -257,15 +263,57 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - extracted core
    * - dark_supply, a ramp held anywhere (uA, own)
      - at most 80
-     - 27.0
-     - 15.4
+     - 26.4
+     - 14.4
      - 68.4
      - extracted core
    * - bank_residue at 20 uA (%, own)
      - at most 1
-     - 0.12
-     - 0.41
-     - 0.22
+     - 0.13
+     - 0.42
+     - 0.21
+     - extracted core
+   * - off_supply, en low and 10 uA of light (uA, own)
+     - at most 1
+     - 0.0060
+     - 0.0002
+     - 0.59
+     - extracted core
+   * - off_supply_typical (uA, own)
+     - at most 0.1
+     - 0.0060
+     -
+     -
+     - extracted core
+   * - off_photodiode_bias, en low and 10 uA of light (mV, own)
+     - at most 50
+     - 9.5
+     - 7.5
+     - 11.2
+     - extracted core
+   * - wake_up, from en rising to the first good edge at 1 uA (us, own)
+     - at most 5
+     - 0.95
+     - 1.26
+     - 0.73
+     - extracted core
+   * - wake_first_period, first whole period against the settled one (%, own)
+     - at most 10
+     - 1.1
+     - 0.17
+     - 2.7
+     - extracted core
+   * - sleep_glitches, pulses under 20 ns and runts after en falls (own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - sleep_static, en falling to fout's last move (us, own)
+     - at most 1
+     - 0.16
+     - 0.25
+     - 0.11
      - extracted core
 
 .. list-table:: empico_cal
@@ -330,35 +378,35 @@ test it where no parameter of the period is taken.
      - Agreement at 1 uA, picked code, 0, 32, 63 (%)
      - Agreement at 3 uA (%)
    * - tt, 27 C, 1.8 V
-     - 0.916
+     - 0.915
      - 20
-     - 1.0019
-     - -0.16, -0.25, -0.12, -0.05
-     - -0.33
+     - 1.0018
+     - -0.16, -0.26, -0.12, -0.05
+     - -0.34
    * - ss, 27 C, 1.8 V
      - 0.814
      - 8
-     - 1.0079
-     - -0.27, -0.33, -0.12, -0.02
-     - -0.56
+     - 1.0078
+     - -0.28, -0.34, -0.13, -0.03
+     - -0.59
    * - ff, 27 C, 1.8 V
      - 1.034
      - 38
-     - 0.9995
-     - -0.11, -0.23, -0.10, -0.07
-     - -0.17
+     - 0.9994
+     - -0.12, -0.23, -0.12, -0.08
+     - -0.18
    * - ss_cold
      - 0.864
      - 15
-     - 1.0004
-     - -0.27, -0.40, -0.15, -0.04
-     - -0.21
+     - 1.0003
+     - -0.29, -0.42, -0.18, -0.07
+     - -0.27
    * - ff_hot
      - 0.974
      - 28
      - 0.9999
-     - -0.14, -0.17, -0.10, -0.08
-     - -0.15
+     - -0.13, -0.16, -0.10, -0.07
+     - -0.14
 
 .. list-table:: Dead time at code 32, from the same runs
    :header-rows: 1
@@ -369,30 +417,30 @@ test it where no parameter of the period is taken.
      - Lead Rz (C - Cr) (ns)
      - Residual at 0.1, 1, 10 uA (ns)
    * - tt, 27 C, 1.8 V
-     - 61.9, 9.28, 0.44
-     - 21.0, 11.5, 4.76
+     - 60.7, 9.10, 0.43
+     - 20.9, 11.4, 4.76
      - 4.90
-     - 16.1, 6.57, -0.13
+     - 16.0, 6.46, -0.14
    * - ss, 27 C, 1.8 V
-     - 77.4, 11.1, 0.04
-     - 26.6, 13.6, 5.68
+     - 76.0, 10.9, 0.03
+     - 26.2, 13.6, 5.68
      - 6.41
-     - 20.2, 7.15, -0.73
+     - 19.8, 7.18, -0.73
    * - ff, 27 C, 1.8 V
-     - 33.7, 6.52, 0.66
-     - 11.7, 9.36, 4.01
+     - 32.4, 6.38, 0.65
+     - 11.8, 9.36, 4.02
      - 3.63
-     - 8.11, 5.73, 0.39
+     - 8.13, 5.73, 0.39
    * - ss_cold
-     - 80.0, 12.8, 0.30
-     - 22.2, 13.5, 5.52
+     - 78.4, 12.7, 0.29
+     - 22.0, 13.6, 5.51
      - 6.38
-     - 15.9, 7.16, -0.86
+     - 15.6, 7.17, -0.87
    * - ff_hot
-     - 19.2, 5.49, 0.50
-     - -0.13, 7.88, 4.00
-     - 3.72
-     - -3.85, 4.15, 0.28
+     - 16.6, 5.20, 0.49
+     - -0.18, 7.85, 4.00
+     - 3.73
+     - -3.91, 4.12, 0.27
 
 The effective dead time is the core's half period less C(32) Vt / I. The latch delay runs from
 the ramp reaching Vt to the rise of q, and it is close to zero at 0.1 uA because Vt is read on
@@ -403,11 +451,12 @@ With the model's code-0 capacitance moved so that the target lies at codes 0.4 a
 current that the search applied, the search ends at code 0 (1.0018 to 1.0040 MHz/uA) and at
 code 63 (0.9963 to 0.9977) at every condition, the codes that the rounding must give. At the
 seven crossings of the specification's ranges the trimmed gain lies within 0.9957 to 1.0079
-MHz/uA and the agreement within 0.56% (crossings record, section Calibration at the crossings).
+MHz/uA and the agreement within 0.56% (crossings record, section Calibration at the crossings,
+on the tree of commit 32141ab, before the power-down).
 
 The model's search picks a code one step from the transistors' own search only where the
-rounding window is close to a tie. At ss, 27 C, 1.8 V it picks 8 (1.0079 MHz/uA) where the
-transistors pick 9 (0.9978), because the model reads 0.27% low there.
+rounding window is close to a tie. At ss, 27 C, 1.8 V it picks 8 (1.0078 MHz/uA) where the
+transistors picked 9 (0.9978, crossings record), because the model reads 0.28% low there.
 
 Gain over supply and temperature
 --------------------------------
@@ -430,23 +479,23 @@ gain at 1 uA at 1.71 and 1.89 V and -40, 27 and 85 C (same run, extracted core):
      - +5.94
      - +4.05
      - +2.40
-     - -2.05
-     - -3.66
-     - -5.77
+     - -2.06
+     - -3.67
+     - -5.75
    * - ss_cold
-     - +6.19
-     - +4.21
+     - +6.21
+     - +4.22
      - +2.23
      - -1.86
      - -3.83
-     - -5.74
+     - -5.73
    * - ff_hot
-     - +5.55
+     - +5.56
      - +4.09
-     - +2.31
-     - -2.15
+     - +2.32
+     - -2.18
      - -3.90
-     - -5.79
+     - -5.78
 
 The supply coefficient of the held gain is -43% per volt at tt (-0.43% per 10 mV), and -45 and
 -44% per volt at ss_cold and ff_hot, from 1.71 to 1.89 V at 27 C. The temperature coefficient
@@ -454,17 +503,84 @@ is -0.029% per kelvin at tt, and -0.031 and -0.027% per kelvin at ss_cold and ff
 to 85 C averaged over the two supplies. The held gain therefore leaves the 2% band a few tens of
 millivolts from 1.8 V.
 Where the chip trims at its operating condition, the search holds 2% there: the calibration
-bench's search at the full corners gave 1.0004 MHz/uA at ss_cold (1.71 V, -40 C) and 0.9999 at
+bench's search at the full corners gave 1.0003 MHz/uA at ss_cold (1.71 V, -40 C) and 0.9999 at
 ff_hot (1.89 V, 85 C).
 
 Supply current
 --------------
 
-At tt, from the supply bench (vdd pin, input current included): 3.4 uA at 0.1 uA input,
-6.4 uA at 1 uA and 32.6 uA at 10 uA, of which 2.0 uA are the mirror's replica and bias
-branches. In the dark, with both ramps discharged, the core draws 1.25 uA at tt, 1.19 uA at
-ss_cold and 1.44 uA at ff_hot (dark_supply bench). The calibration logic's supply is not
+At tt, from the supply bench (vdd pin, input current included, en high): 2.9 uA at 1 nA input
+over the first whole period, 3.4 uA at 0.1 uA, 6.5 uA at 1 uA and 32.6 uA at 10 uA, of which
+2.0 uA are the mirror's replica and bias branches. In the dark, with both ramps discharged, the
+core draws 1.28 uA at tt, 1.21 uA at ss_cold and 1.47 uA at ff_hot (dark_supply bench). With en low and 10 uA of light the channel draws 6.0 nA at tt, 0.19 nA at
+ss_cold and 0.59 uA at ff_hot (section Power-down). The calibration logic's supply is not
 included.
+
+Power-down
+----------
+
+en low powers the channel down. en is asynchronous and may fall or rise at any phase of fout.
+
+* The photodiode is held at zero bias by a clamp in the mirror: its current flows from vss and
+  never from vdd, and at 10 uA it has 7.5 to 11.2 mV across it.
+* The mirror, its replica and its bias branch carry no current, and its output is steered away
+  from the ramps.
+* Both ramps and both banks are held at vss and the latch is set with q high, 0.11 to 0.25 us
+  after en falls; fout is then static high.
+* A search of empico_cal started with en low sees a static fout and ends stalled after 4096
+  clocks with the trim at 32, as in the logic bench's case of a fout that stops (no search was
+  simulated with en low). Search with en high.
+
+.. list-table:: Power-down at 1 uA, from the wake_up and sleep_glitches benches, and at 10 uA of light, from the off_supply bench
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current with en low (uA)
+     - 0.0060
+     - 0.0002
+     - 0.59
+   * - Photodiode voltage with en low (mV)
+     - -9.5
+     - -7.5
+     - -11.2
+   * - First good fout edge after en rises through vdd/2 (us)
+     - 0.95
+     - 1.26
+     - 0.73
+   * - First whole period after en rises, against the settled one (%)
+     - -1.1
+     - -0.17
+     - -2.7
+   * - fout pulses under 20 ns or runts after en falls, four phases
+     - 0
+     - 0
+     - 0
+   * - en falling to fout static, worst of four phases (us)
+     - 0.16
+     - 0.25
+     - 0.11
+
+The wake-up is the start-up row's definition measured from en: the first fout edge whose next
+two half periods are within 10% of steady state. For about 0.5 us after en rises the mirror's
+output stays steered away while the photodiode node charges from vss, so fout's first edge comes
+one half period after that, and no burst of short periods reaches the counter. Below 1 uA the
+mirror's input settles more slowly: at 0.1 uA the first good edge came 6.5, 3.5 and 5.0 us after
+en rose at tt, ss_cold and ff_hot, and the first whole period was 10.9, 5.2 and 16.8% short of
+the settled one (a copy of the wake_up deck at 0.1 uA with a 100 us record, run by hand with
+``signoff sim`` on the extracted core, commit 82138b0). A counter that reads low light right
+after wake-up should skip the first period.
+
+When en falls, the ramps stop at once and only a flip already under way completes; the latch is
+set 0.1 to 0.25 us later, so a level that began just before en fell still lasts at least that
+long. With 10 uA of light at ff_hot, most of the supply with en low is the subthreshold leakage
+of the latch's lvt pull-up on qb (0.43 of 0.56 uA in a run by hand on the schematic). The kick
+sets the latch at power-up whether en is high or low; after a 1 us supply ramp with en held low,
+q is high at every corner (off_supply bench). At the seven crossings of the specification's
+ranges the power-down benches meet every row (crossings record, section Power-down at the
+crossings).
 
 Period jitter
 -------------
@@ -643,6 +759,12 @@ Plots
    fout on a 10 us supply ramp at 1 uA, tt; the vertical line is the instant the source
    reaches 1.71 V.
 
+.. figure:: plots/power_down.png
+
+   fout and en at 1 uA and tt: en rising after a settled power-down (wake_up bench), and en
+   falling 2% into a low half period (sleep_glitches bench), where the latch is set 0.16 us
+   later with no short pulse.
+
 .. figure:: plots/empico_core_layout.png
 
-   Layout of empico_core, 18438 um2.
+   Layout of empico_core, 18593 um2.

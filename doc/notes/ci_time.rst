@@ -51,3 +51,10 @@ and the planted mirror fault brought the whole run to 697 s of wall time and 58.
 The logic bench (about 1.5 CPU minutes), the stock flow of empico_cal (about 4 CPU minutes on
 two cores) and the planted logic fault brought it to 777 s of wall time and 69.0 CPU minutes
 (commit c127afe).
+
+The power-down benches (off_supply, wake_up and sleep_glitches at three corners), the 1 nA read
+of the supply bench and the two planted power-down faults, which rerun off_supply, brought it to
+929 s of wall time and 85.9 CPU minutes (commit 82138b0). A first choice of fault, the clamp on
+en caught by sleep_glitches, set the latch running at some 260 MHz, so each of its three bench
+runs took 4.7 to 8.4 minutes and the whole run 1596 s and 99.0 CPU minutes; caught by the
+photodiode's voltage in off_supply, the same fault costs seconds.

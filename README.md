@@ -5,8 +5,11 @@ on SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MH
 runs from 1.71 to 1.89 V and -40 to 85 C. A search at start-up trims the gain to within 2% at
 27 C and 1.8 V at every process corner. With that code held, the gain moves by about -0.43% per
 10 mV of supply and -0.029% per kelvin at tt, and by at most 6.2% over the whole range (drift
-bench on the extracted core, CI run of commit 8856bc1). A search run at the operating condition
-trims to within 2% there.
+bench on the extracted core, CI run of commit 82138b0). A search run at the operating condition
+trims to within 2% there. A pin en powers the channel down: with en low the photodiode is held at
+zero bias, the mirror carries no current, both ramps are held discharged with fout high, and the
+channel draws 6 nA at tt with 10 uA of light; the first good fout edge comes about 1 us after en
+rises.
 
 The input current charges two equal MIM ramp capacitors in turn. Each ramp ends when it
 crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that ramp and
@@ -43,60 +46,69 @@ The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every ro
 figure at each corner, the calibration at each corner and the main curves.
 
 The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
-commit 8856bc1), in which `signoff run signoff/empico.toml` simulated every row with
-empico_core extracted from its layout (area 18438 um2, capacitance only) and the mirror, kick,
+commit 82138b0), in which `signoff run signoff/empico.toml` simulated every row with
+empico_core extracted from its layout (area 18593 um2, capacitance only) and the mirror, kick,
 buffer and standard cells from their schematics. residual_dead_time comes from
 `signoff run signoff/empico_core.toml` on the core alone, extracted, and linearity_passives
 from `signoff run signoff/empico_passives.toml`, in the same CI run. signoff words a
 whole-circuit row "on the schematic" because the other blocks have no layout yet. Mismatch
-rows use 8 fixed-seed samples at tt. The limits are the specification's.
+rows use 8 fixed-seed samples at tt. The limits are the specification's, and those of the
+rows marked own are the project's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0019 | 1.0079 | 0.9995 |
-| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0017 | 1.0006 | 0.9998 |
-| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9972 to 1.0035 | | |
-| linearity (%), 0.1 to 10 uA | at most 2 | 0.74 | 1.27 | 0.77 |
-| linearity_typical (%, stretch) | at most 1 | 0.74 | | |
-| linearity_20ua (%, stretch) | at most 3 | 3.19 (missed) | 4.93 (missed) | 1.78 |
-| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.94 | 6.19 | 5.79 |
-| trim_top (%) | at least 3 | 19.0 | 16.2 | 22.3 |
+| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0018 | 1.0078 | 0.9994 |
+| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0015 | 1.0005 | 0.9998 |
+| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9961 to 1.0036 | | |
+| linearity (%), 0.1 to 10 uA | at most 2 | 0.78 | 1.30 | 0.83 |
+| linearity_typical (%, stretch) | at most 1 | 0.78 | | |
+| linearity_20ua (%, stretch) | at most 3 | 3.15 (missed) | 4.78 (missed) | 1.76 |
+| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.94 | 6.21 | 5.78 |
+| trim_top (%) | at least 3 | 18.9 | 16.2 | 22.3 |
 | trim_bottom (%) | at least 3 | 24.2 | 29.9 | 17.5 |
-| trim_step (%) | at most 1.2 | 0.938 | | |
-| startup (us after 1.71 V) | at most 5 | 0.67 | 0.19 | 1.22 |
-| startup_mismatch (us, worst of 8) | at most 5 | 0.80 | | |
+| trim_step (%) | at most 1.2 | 0.929 | | |
+| startup (us after 1.71 V) | at most 5 | 0.63 | 0.57 | 1.07 |
+| startup_mismatch (us, worst of 8) | at most 5 | 1.00 | | |
 | supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
-| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.159 | 0.266 | 0.137 |
-| agreement_code0 (%, own row, 1 uA, code 0) | at most 1 | 0.254 | 0.397 | 0.175 |
-| agreement_code63 (%, own row, 1 uA, code 63) | at most 1 | 0.049 | 0.038 | 0.080 |
-| agreement_3ua (%, own row, 3 uA, the picked code) | at most 1 | 0.329 | 0.205 | 0.147 |
-| model_closed_form (%, own row, model alone at its seven reads) | at most 0.05 | 0.0011 | 0.0017 | 0.0017 |
+| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.164 | 0.290 | 0.132 |
+| agreement_code0 (%, own row, 1 uA, code 0) | at most 1 | 0.258 | 0.419 | 0.161 |
+| agreement_code63 (%, own row, 1 uA, code 63) | at most 1 | 0.053 | 0.069 | 0.066 |
+| agreement_3ua (%, own row, 3 uA, the picked code) | at most 1 | 0.342 | 0.267 | 0.135 |
+| model_closed_form (%, own row, model alone at its seven reads) | at most 0.05 | 0.0008 | 0.0021 | 0.0016 |
 | logic_bench (failed cases of 11, empico_cal around the model) | 0 | 0 | | |
 | logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | | |
 | flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 9.74 | | |
 | flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 0.167 | | |
 | flow_violations (routing, slew, capacitance, fanout, antenna) | 0 | 0 | | |
-| mirror_ratio (%, own row) | at most 0.3 | 0.021 | 0.074 | 0.026 |
-| mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.126 | | |
-| residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.166 | 0.261 | 0.042 |
-| reset_at_flip (nA, own row) | at most 10 | 0.051 | 0.049 | 0.081 |
+| mirror_ratio (%, own row) | at most 0.3 | 0.022 | 0.069 | 0.071 |
+| mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.123 | | |
+| residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.162 | 0.252 | 0.043 |
+| reset_at_flip (nA, own row) | at most 10 | 0.051 | 0.049 | 0.085 |
 | dead_state_recovery (own row) | 1 | 1 | 1 | 1 |
 | dead_state_recovery_mismatch (own row, states 5, 0 and 6, 8 samples) | 1 | 1 in every sample | | |
-| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 27.0 | 15.4 | 68.4 |
-| bank_residue (%, own row, 20 uA, code 0) | at most 1 | 0.12 | 0.41 | 0.22 |
+| dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 26.4 | 14.4 | 68.4 |
+| bank_residue (%, own row, 20 uA, code 0) | at most 1 | 0.13 | 0.42 | 0.21 |
+| off_supply (uA, own row, en low, 10 uA of light) | at most 1 | 0.0060 | 0.0002 | 0.59 |
+| off_supply_typical (uA, own row) | at most 0.1 | 0.0060 | | |
+| off_photodiode_bias (mV, own row, en low, 10 uA of light, magnitude) | at most 50 | 9.5 | 7.5 | 11.2 |
+| wake_up (us from en rising, own row, 1 uA) | at most 5 | 0.95 | 1.26 | 0.73 |
+| wake_first_period (%, own row, first whole period against the settled one, magnitude) | at most 10 | 1.1 | 0.17 | 2.7 |
+| sleep_glitches (own row, pulses under 20 ns and runts, four phases at 1 uA) | 0 | 0 | 0 | 0 |
+| sleep_static (us from en falling to fout's last move, own row, worst of four phases) | at most 1 | 0.16 | 0.25 | 0.11 |
 
 | Row | Limit | ff_hot_passives_high | ss_cold_passives_low |
 |---|---|---|---|
-| linearity_passives (%, own row, signoff/empico_passives.toml) | at most 2 | 1.22 | 1.72 |
+| linearity_passives (%, own row, signoff/empico_passives.toml) | at most 2 | 1.22 | 1.62 |
 
 At the other crossings of the specification's ranges the linearity error reads 0.77% at sf,
 0.90% at fs, 0.83% at ss, 85 C, 1.71 V, 0.78% at ff, 85 C, 1.71 V with passives low and
 0.66% at ss, -40 C, 1.89 V with passives high (`make -j8 crossings` on the tree of commit
 0d9a952, extracted core, doc/crossings.rst).
 
-The supply bench at tt reads 3.4 uA at 0.1 uA input, 6.4 uA at 1 uA and 32.6 uA at 10 uA. The
-bank keeps 0.20, 0.02 and 0.12% of its peak at 1, 10 and 20 uA at tt, and 0.02, 0.33 and 0.41%
-at ss_cold, when its reset lets go (core_bank, code 0). Above full scale the gain rises, so the
+The supply bench at tt reads 2.9 uA at 1 nA input with en high (over its first whole period),
+3.4 uA at 0.1 uA, 6.5 uA at 1 uA and 32.6 uA at 10 uA. The bank keeps 0.19, 0.02 and 0.13% of its
+peak at 1, 10 and 20 uA at tt, and 0.02, 0.34 and 0.42% at ss_cold, when its reset lets go
+(core_bank, code 0). Above full scale the gain rises, so the
 20 uA stretch row is missed at tt and ss_cold.
 
 Calibration, from the calibration bench in the same CI run: empico_cal around the model with
@@ -106,22 +118,22 @@ shown at 27 C and 1.8 V (the gain row) and at its full corner (the agreement row
 
 | Condition | Untrimmed gain at code 32 (MHz/uA) | Code | Trimmed gain (MHz/uA) | Agreement at 1 uA, picked code / 0 / 32 / 63 (%) | Agreement at 3 uA (%) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.916 | 20 | 1.0019 | -0.16 / -0.25 / -0.12 / -0.05 | -0.33 |
-| ss, 27 C, 1.8 V | 0.814 | 8 | 1.0079 | -0.27 / -0.33 / -0.12 / -0.02 | -0.56 |
-| ff, 27 C, 1.8 V | 1.034 | 38 | 0.9995 | -0.11 / -0.23 / -0.10 / -0.07 | -0.17 |
-| ss_cold | 0.864 | 15 | 1.0004 | -0.27 / -0.40 / -0.15 / -0.04 | -0.21 |
-| ff_hot | 0.974 | 28 | 0.9999 | -0.14 / -0.17 / -0.10 / -0.08 | -0.15 |
+| tt, 27 C, 1.8 V | 0.915 | 20 | 1.0018 | -0.16 / -0.26 / -0.12 / -0.05 | -0.34 |
+| ss, 27 C, 1.8 V | 0.814 | 8 | 1.0078 | -0.28 / -0.34 / -0.13 / -0.03 | -0.59 |
+| ff, 27 C, 1.8 V | 1.034 | 38 | 0.9994 | -0.12 / -0.23 / -0.12 / -0.08 | -0.18 |
+| ss_cold | 0.864 | 15 | 1.0003 | -0.29 / -0.42 / -0.18 / -0.07 | -0.27 |
+| ff_hot | 0.974 | 28 | 0.9999 | -0.13 / -0.16 / -0.10 / -0.07 | -0.14 |
 
 The half period splits into the charge C Vt, the charge that C Vt leaves out, the latch delay
 and the lead of the ramp node over its bank (section Calibration below). At code 32:
 
 | Condition | Effective dead time at 0.1 / 1 / 10 uA (ns) | Latch delay at 0.1 / 1 / 10 uA (ns) | Lead Rz (C - Cr) (ns) | Residual at 0.1 / 1 / 10 uA (ns) | Charge beyond C Vt at 0.1 / 1 / 10 uA (fC) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 61.9 / 9.28 / 0.44 | 21.0 / 11.5 / 4.76 | 4.90 | 16.1 / 6.57 / -0.13 | 4.6 / 2.7 / 5.5 |
-| ss, 27 C, 1.8 V | 77.4 / 11.1 / 0.04 | 26.6 / 13.6 / 5.68 | 6.41 | 20.2 / 7.15 / -0.73 | 5.7 / 3.9 / 7.3 |
-| ff, 27 C, 1.8 V | 33.7 / 6.52 / 0.66 | 11.7 / 9.36 / 4.01 | 3.63 | 8.11 / 5.73 / 0.39 | 2.6 / 0.8 / 2.6 |
-| ss_cold | 80.0 / 12.8 / 0.30 | 22.2 / 13.5 / 5.52 | 6.38 | 15.9 / 7.16 / -0.86 | 6.4 / 5.6 / 11.0 |
-| ff_hot | 19.2 / 5.49 / 0.50 | -0.13 / 7.88 / 4.00 | 3.72 | -3.85 / 4.15 / 0.28 | 2.3 / 1.4 / 2.2 |
+| tt, 27 C, 1.8 V | 60.7 / 9.10 / 0.43 | 20.9 / 11.4 / 4.76 | 4.90 | 16.0 / 6.46 / -0.14 | 4.5 / 2.6 / 5.4 |
+| ss, 27 C, 1.8 V | 76.0 / 10.9 / 0.03 | 26.2 / 13.6 / 5.68 | 6.41 | 19.8 / 7.18 / -0.73 | 5.6 / 3.7 / 7.2 |
+| ff, 27 C, 1.8 V | 32.4 / 6.38 / 0.65 | 11.8 / 9.36 / 4.02 | 3.63 | 8.13 / 5.73 / 0.39 | 2.4 / 0.7 / 2.5 |
+| ss_cold | 78.4 / 12.7 / 0.29 | 22.0 / 13.6 / 5.51 | 6.38 | 15.6 / 7.17 / -0.87 | 6.2 / 5.4 / 10.9 |
+| ff_hot | 16.6 / 5.20 / 0.49 | -0.18 / 7.85 / 4.00 | 3.73 | -3.91 / 4.12 / 0.27 | 2.1 / 1.1 / 2.1 |
 
 The effective dead time is the core's half period less C(32) Vt / I. The residual is the latch
 delay less the lead, and it is large at low current, where its charge is small. The latch delay
@@ -130,11 +142,12 @@ capacitance moved so that the target lies at codes 0.4 and 62.6 for the current 
 applied, the search ends at code 0 (trimmed gain 1.0018 to 1.0040 MHz/uA) and at code 63 (0.9963
 to 0.9977) at every condition, the codes that the rounding must give. The calibration bench also
 ran at the seven crossings of the specification's ranges, with trimmed gains of 0.9957 to 1.0079
-MHz/uA and agreement within 0.56% (doc/crossings.rst).
+MHz/uA and agreement within 0.56% (doc/crossings.rst, on the tree of commit 32141ab, before the
+power-down).
 
 signoff/pending lists what is open: the core's own residual dead time at four crossings, where
-whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 918 s of wall time and
-81.4 CPU minutes (user and system) on eight cores, as .ci/run prints them
+whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 929 s of wall time and
+85.9 CPU minutes (user and system) on eight cores, as .ci/run prints them
 (doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one corner, took
 about 3.7 minutes.
 
@@ -142,16 +155,69 @@ about 3.7 minutes.
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| empico | ip/empico.spice | vdd vss ipd trim0..trim5 fout | top level with estimated wire loads |
-| empico_mirror | ip/empico_mirror.spice | vdd vss iin iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica |
-| empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 q qb | ramp banks, Rz, trim arrays, steering switches, ramp and bank reset switches, NOR2 latch, dead-state detector; drawn, and simulated from its extraction |
+| empico | ip/empico.spice | vdd vss ipd trim0..trim5 en fout | top level with estimated wire loads |
+| empico_mirror | ip/empico_mirror.spice | vdd vss iin en iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica; for en low, the input clamp, the cascode gate's pull-up, the replica's switch, and the output switch and dump with their wake-up timer |
+| empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 en q qb | ramp banks, Rz, trim arrays, steering switches, ramp and bank reset switches, NOR2 latch, dead-state detector, and the sleep timer that sets the detector's recovery action while en is low; drawn, and simulated from its extraction |
 | empico_kick | ip/empico_kick.spice | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current |
 | empico_buffer | ip/empico_buffer.spice | vdd vss in out | two inverters from q to the flip-flop's D pin |
 | empico_cal | rtl/empico_cal.sv | clk rst_n start fout trim[5:0] busy done stalled | calibration logic: fout synchroniser, period timer, successive-approximation search with one rounding window, trim register |
-| empico (model) | model/empico.va | vdd vss ipd trim0..trim5 fout | Verilog-A phase integrator for the calibration records, compiled by OpenVAF |
+| empico (model) | model/empico.va | vdd vss ipd trim0..trim5 fout | Verilog-A phase integrator for the calibration records, compiled by OpenVAF; it models the running channel and has no en |
 
 The trim arrays inside empico_core are typed out by scripts/trim_array.py, and `make build`
 fails when the netlist and the script disagree.
+
+## Power-down
+
+en is active high and asynchronous; empico_cal and the trim pins need no change for it. With en
+low:
+
+- **Photodiode at zero bias.** An nfet clamp (4/1) in the mirror holds ipd at vss, so the
+  photocurrent flows from vss through the clamp and never from vdd, and the photodiode has 7.5
+  to 11.2 mV across it at 10 uA (off_photodiode_bias), against the 0.48 V of forward bias that
+  it reaches with the clamp open.
+- **No current in the mirror.** en pulls the cascode gate to vdd, ahead of the clamp, which
+  comes one inverter later; the replica leg, whose gate is ipd too, has a switch of its own; and
+  the output leg is steered from iout into a dump.
+- **Ramps and banks held discharged, latch set.** The mirror's output stops at once, so the
+  ramps stop where they are and only a flip already under way completes. A sleep timer in the
+  core (a 0.42/6 pfet and a 24 by 6 um MIM) rises 100 to 250 ns later and sets the dead-state
+  detector's recovery action through a nor on stretchb: both ramps are pulled to vss, each bank
+  follows through its reset switch or through Rz, and qb is held low, so q is high. The wait is
+  longer than any pulse that counts as a glitch, so a latch that has just flipped keeps its
+  level for at least that long before it is set.
+- **fout static high.** fout follows q, and the latch cannot flip with both ramps at vss.
+
+When en rises, sleep clears at once and the input leg charges ipd from vss to its operating
+point. The output leg stays on the dump for about 0.5 us (a timer in the mirror: two 0.42/8
+pfets in series and a 13 by 13 um MIM) and then turns to iout, so the charge of ipd, some 6 pF by
+0.8 V, never reaches the ramps (doc/notes/wake_burst.rst). The kick still sets the latch at
+power-up with en high or low: after a 1 us supply ramp with en held low, q is high at every
+corner (off_supply bench).
+
+Three benches, each short because a planted fault reruns it at every corner, hold the mode:
+
+| Bench | What it does | Rows (own) |
+|---|---|---|
+| off_supply | whole circuit powered with en low and 10 uA of light, vdd current averaged from 2 to 3 us after the latch has been set; then a 1 us supply ramp with en low | off_supply, off_supply_typical, off_photodiode_bias |
+| wake_up | powered with en low, en rises at 1 us, 1 uA, 11 us of fout after it | wake_up, wake_first_period |
+| sleep_glitches | at 1 uA, en falls 2% into and 2% before the end of each half period of one period, and 1.5 us of fout follow each | sleep_glitches, sleep_static |
+
+benches/power_down_post.py takes the figures from the waveforms that the decks write. The
+wake-up delay uses the start-up row's definition, from en rising through vdd/2. A glitch is a
+fout pulse between two crossings of vdd/2 that ends after en falls and is shorter than 20 ns, or
+a runt, fout leaving a rail by a tenth of vdd and coming back without crossing vdd/2; the static
+time is fout's last crossing of a tenth, a half or nine tenths of vdd after en falls.
+tests/faults/replica_without_switch.patch leaves the replica leg without its switch, and
+off_supply reads 140 to 270 uA; tests/faults/clamp_on_en.patch drives the clamp with en instead
+of its inverse, and off_photodiode_bias reads about 0.48 V of forward bias.
+
+With en low and 10 uA of light the channel draws 6.0 nA at tt, 0.19 nA at ss_cold and 0.59 uA at
+ff_hot (CI run above). At ff_hot most of it is the subthreshold leakage of the latch's lvt
+pull-up on qb, 0.43 of 0.56 uA, from a run by hand on the schematic at ff_hot that printed each
+pfet's current. With en high at 1 nA of light the channel draws 2.9 uA at tt (supply bench). A search of
+empico_cal started with en low sees a static fout and ends stalled after 4096 clocks with the
+trim at 32, as in the logic bench's case of a fout that stops; no search was run with en low.
+At the seven crossings the three benches meet every row (doc/crossings.rst).
 
 ## Layout
 
@@ -165,8 +231,12 @@ and the detector sit in two transistor rows above the arrays, joined through a c
 metal3 tracks. The latch is in the middle of the rows with the loads of qb on one side and
 those of q on the other, and q and qb each take a track next to each row, joined by one
 metal2 jumper, so the latch outputs carry about 15 and 20 fF of wiring. Each bank reaches its
-reset switch on a metal4 column from its trim array. Wells and substrate are tied inside the
-cell and every port is labelled on metal.
+reset switch on a metal4 column from its trim array. The sleep timer's devices sit at the left
+end of the rows with the detector, and its 24 by 6 um MIM above them, its plates dropping on
+metal4 where the long pfets leave room; its nets take tracks after all the others, so every
+earlier net keeps its track and the latch its wiring (15.0 and 20.3 fF on q and qb, as before).
+Wells and substrate are tied inside the cell and every port, en among them, is labelled on
+metal.
 signoff/empico_core.toml checks the drawn core alone (DRC in the KLayout deck and Magic's
 rules, LVS, capacitance extraction, and the core's dead-time row), signoff/empico.toml
 runs every row with the core extracted, and signoff/empico_passives.toml holds linearity at
@@ -187,7 +257,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make sim` | runs the whole circuit at the typical corner, searches the trim code at 1 uA and prints the gain (gain_mhz_per_ua) |
 | `make test` | builds, runs the unit tests and the testbench of empico_cal, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
-| `make -j8 crossings` | block benches, trim_range, linearity, calibration and conversion at the crossings of the specification's ranges (calibration and conversion also at each crossing's process at 27 C and 1.8 V), one folder a run, logged to build/crossings.log |
+| `make -j8 crossings` | block benches, the power-down benches, trim_range, linearity, calibration and conversion at the crossings of the specification's ranges (calibration and conversion also at each crossing's process at 27 C and 1.8 V), one folder a run, logged to build/crossings.log |
 | `make layout` | draws empico_core into build/layout/ with Magic |
 | `make model` | compiles model/empico.va into build/model/empico.osdi with OpenVAF |
 | `make datasheet` | redraws the datasheet's plots from the last `make test` (installs matplotlib if missing) |
