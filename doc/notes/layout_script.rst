@@ -17,3 +17,12 @@ Layout script hazards
   gate pads overlapped the taps, and DRC failed on licon and mcon spacing; LVS saw vdd and vss
   shorted. The tap row's top now sits 0.65 um below the widest nfet's far gate pad, placed from
   the device list.
+- The power-down devices' nets first stood in the middle of the track order, and the first-fit
+  assignment after them changed: in the extraction ramp 1 went from 39.7 to 37.4 fF and qb from
+  20.3 to 20.6 fF. Placed at the end of the order, they leave every earlier net on its track (the
+  script's track table is the same as before for all of them); q and qb keep 15.0 and 20.3 fF,
+  and the residual dead time reads 0.162, 0.252 and 0.043 ns at tt, ss_cold and ff_hot against
+  0.166, 0.261 and 0.042 ns before the mode.
+- The sleep capacitor first sat past the end of the pfet row and widened the core by 10 um.
+  It now lies wide and low above the row's left end, where the long pfets leave metal4 free
+  for its drops, and the core grew from 18438 to 18593 um2.

@@ -76,3 +76,24 @@ Model parameters and functions
 Unknown values in Icarus 13
   $isunknown on a concatenation read true inside an if even with every bit known. The testbench
   of empico_cal gathers its outputs on one wire first.
+
+Model geometry at ss
+  The first wake-up timer of the mirror was one pfet_01v8 of 0.42/20. At the ss corner the kit's
+  model gives that geometry a negative Pclm, and ngspice stops in its parameter check. The
+  whole-circuit decks still printed figures, but the calibration bench's first analysis, an
+  operating point of the mirror alone, failed at ss_cold in the CI run of commit 455384d. The
+  timer is now two 0.42/8 in series, the geometry of the core's detector pfet, which the check
+  accepts at tt, ss, ff, sf and fs from -40 to 85 C.
+
+Values and names in the control language
+  compose reads its list as expressions, so a negative value after a positive one was taken as
+  a subtraction, and the off_supply bench first printed the photodiode's voltage as 0. Each
+  value now goes through a variable of its own. A file name written as wave_$&index.txt took
+  ".txt" as part of the vector's name; the sleep bench writes its four records under fixed
+  names.
+
+Periods at 1 nA
+  The supply bench's read at 1 nA first stopped at 1.6 ms. On the schematic core the first
+  whole period ends before that, but on the extracted core at code 32 it lasts 1.1 ms and
+  starts half a period in, so the second edge fell after the end and the CI run of commit
+  455384d gave no supply_current. The read now runs to 2.6 ms.
