@@ -22,12 +22,20 @@ build/model/empico.osdi: model/empico.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# the script runs in build/layout, where save and gds write leave their files
+# each script runs in build/layout, where save and gds write leave their files; the leaves are
+# drawn first, and the macro, layout/empico.tcl, last, because it places their cells
+LEAF_LAYOUTS := $(filter-out empico,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(LEAF_LAYOUTS) $(if $(wildcard layout/empico.tcl),empico)
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/empico_core.gds build/layout/empico_core.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/empico_core.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/layout/empico_core.gds || { tail -n 20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds build/layout/$$cell.mag; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$$cell.tcl \
+	    > $$cell.log 2>&1 < /dev/null); \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; \
+	    echo "layout: no GDS written for $$cell" >&2; exit 1; }; \
+	done
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py --gds build/layout/empico_core.gds --out doc/plots/empico_core_layout.png
