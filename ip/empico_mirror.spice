@@ -70,4 +70,9 @@ xwakep1 wakemid enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.12
 xwakecap wake vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xreadybn readyb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreadybp readyb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* layout dummies, one at each end of both rows of the pair, every terminal on vdd so they carry nothing
+xdummy0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends empico_mirror
