@@ -7,6 +7,7 @@ cells = ["empico_mirror", "empico_core", "empico_kick", "empico_buffer",
 [[cell]]
 name = "empico_mirror"
 schematic = "ip/empico_mirror.spice"
+layout = "build/layout/empico_mirror.gds"
 
 [[cell]]
 name = "empico_core"
@@ -20,3 +21,4 @@ schematic = "ip/empico_kick.spice"
 [[cell]]
 name = "empico_buffer"
 schematic = "ip/empico_buffer.spice"
+layout = "build/layout/empico_buffer.gds"
