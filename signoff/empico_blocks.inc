@@ -17,6 +17,7 @@ layout = "build/layout/empico_core.gds"
 [[cell]]
 name = "empico_kick"
 schematic = "ip/empico_kick.spice"
+layout = "build/layout/empico_kick.gds"
 
 [[cell]]
 name = "empico_buffer"
