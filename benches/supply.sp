@@ -10,24 +10,21 @@ alterparam clock_period = 1
 * at 4 to 6 us.
 alterparam powered = 1
 
-* 10 uA, with the mirror's replica and bias branches beside the total, over four whole periods
-* once the ramps have settled for 200 ns
+* 10 uA over four whole periods once the ramps have settled for 200 ns, with what the mirror's
+* branches, the core and the buffer draw beside the two legs; the mirror is extracted, so its
+* devices are renumbered and cannot be probed one by one
 alterparam iph = 10u
 reset
 save fout vsupply#branch v.xpd.vprobe#branch
-+ @m.xdut.xmirror.xreplica.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmirror.xbias.msky130_fd_pr__pfet_01v8[id]
 tran 2n 1u 0 0.2n
 meas tran supply_first when v(fout)=0.9 rise=1 td=200n
 meas tran supply_last when v(fout)=0.9 rise=5 td=200n
 meas tran supply_average avg i(vsupply) from=$&supply_first to=$&supply_last
 meas tran input_average avg i(v.xpd.vprobe) from=$&supply_first to=$&supply_last
-meas tran replica_average avg @m.xdut.xmirror.xreplica.msky130_fd_pr__pfet_01v8[id] from=$&supply_first to=$&supply_last
-meas tran bias_average avg @m.xdut.xmirror.xbias.msky130_fd_pr__pfet_01v8[id] from=$&supply_first to=$&supply_last
 let idd = -supply_average*1e6
 let input_ua = input_average*1e6
-let mirror_branches_ua = abs(replica_average + bias_average)*1e6
-let core_and_buffer_ua = idd - 2*input_ua - mirror_branches_ua
-set high_text = "$&idd $&input_ua $&mirror_branches_ua $&core_and_buffer_ua"
+let beside_legs_ua = idd - 2*input_ua
+set high_text = "$&idd $&input_ua $&beside_legs_ua"
 
 * 1 uA and 0.1 uA, over the first whole period
 alterparam iph = 1u
@@ -66,13 +63,11 @@ let idd_1na = -dark_average*1e6
 compose high values $high_text
 let idd = high[0]
 let input_ua = high[1]
-let mirror_branches_ua = high[2]
-let core_and_buffer_ua = high[3]
+let beside_legs_ua = high[2]
 let idd_1ua = $mid_text
 echo "idd_ua = $&idd"
 echo "input_ua = $&input_ua"
-echo "mirror_branches_ua = $&mirror_branches_ua"
-echo "core_and_buffer_ua = $&core_and_buffer_ua"
+echo "beside_legs_ua = $&beside_legs_ua"
 echo "idd_1ua_ua = $&idd_1ua"
 let idd_0p1ua = $low_text
 echo "idd_0p1ua_ua = $&idd_0p1ua"

@@ -156,10 +156,10 @@ about 3.7 minutes.
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | empico | ip/empico.spice | vdd vss ipd trim0..trim5 en fout | top level with estimated wire loads |
-| empico_mirror | ip/empico_mirror.spice | vdd vss iin en iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica; for en low, the input clamp, the cascode gate's pull-up, the replica's switch, and the output switch and dump with their wake-up timer |
+| empico_mirror | ip/empico_mirror.spice, layout/empico_mirror.tcl | vdd vss iin en iout | pfet_01v8 low-voltage cascode mirror, 1:1, cascode gate from a 1/10 replica; for en low, the input clamp, the cascode gate's pull-up, the replica's switch, and the output switch and dump with their wake-up timer; drawn |
 | empico_core | ip/empico_core.spice, layout/empico_core.tcl | vdd vss iin kick trim0..trim5 en q qb | ramp banks, Rz, trim arrays, steering switches, ramp and bank reset switches, NOR2 latch, dead-state detector, and the sleep timer that sets the detector's recovery action while en is low; drawn, and simulated from its extraction |
-| empico_kick | ip/empico_kick.spice | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current |
-| empico_buffer | ip/empico_buffer.spice | vdd vss in out | two inverters from q to the flip-flop's D pin |
+| empico_kick | ip/empico_kick.spice, layout/empico_kick.tcl | vdd vss kick | skewed power-up latch released by a res_high_po and MIM timer, no static current; drawn |
+| empico_buffer | ip/empico_buffer.spice, layout/empico_buffer.tcl | vdd vss in out | two inverters from q to the flip-flop's D pin; drawn |
 | empico_cal | rtl/empico_cal.sv | clk rst_n start fout trim[5:0] busy done stalled | calibration logic: fout synchroniser, period timer, successive-approximation search with one rounding window, trim register |
 | empico (model) | model/empico.va | vdd vss ipd trim0..trim5 fout | Verilog-A phase integrator for the calibration records, compiled by OpenVAF; it models the running channel and has no en |
 
@@ -207,9 +207,10 @@ wake-up delay uses the start-up row's definition, from en rising through vdd/2. 
 fout pulse between two crossings of vdd/2 that ends after en falls and is shorter than 20 ns, or
 a runt, fout leaving a rail by a tenth of vdd and coming back without crossing vdd/2; the static
 time is fout's last crossing of a tenth, a half or nine tenths of vdd after en falls.
-tests/faults/replica_without_switch.patch leaves the replica leg without its switch, and
-off_supply reads 140 to 270 uA; tests/faults/clamp_on_en.patch drives the clamp with en instead
-of its inverse, and off_photodiode_bias reads about 0.48 V of forward bias.
+tests/faults/replica_switch_on_vdd.patch draws the replica switch's gate on vdd, and off_supply
+reads 74 uA at tt; tests/faults/clamp_on_en.patch draws the clamp's gate on en instead of its
+inverse, and off_photodiode_bias reads about 0.48 V of forward bias. Both patch the mirror's
+layout script.
 
 With en low and 10 uA of light the channel draws 6.0 nA at tt, 0.19 nA at ss_cold and 0.59 uA at
 ff_hot (CI run above). At ff_hot most of it is the subthreshold leakage of the latch's lvt
@@ -221,9 +222,15 @@ At the seven crossings the three benches meet every row (doc/crossings.rst).
 
 ## Layout
 
-empico_core is drawn by a short Magic script, layout/empico_core.tcl, which `make layout` runs
-in batch mode into build/layout/ (the GDS is never committed). It places the kit's device
-generators and draws every wire itself. Each ramp's four main capacitor units sit in one row,
+Each leaf is drawn by a short Magic script in layout/, which `make layout` runs in batch mode
+into build/layout/ (the GDS is never committed). A script places the kit's device generators
+and draws every wire itself. Wells and substrate are tied inside each cell, and every port is
+labelled on metal, on the cell's edge in the mirror, the kick and the buffer. The blocks are
+not yet joined into one macro: the converter's
+configurations simulate each leaf from its own extraction (capacitance only), with the
+estimated wire loads of ip/empico.spice between them.
+
+In empico_core (layout/empico_core.tcl) each ramp's four main capacitor units sit in one row,
 interleaved ABBABAAB between the two Rz. Each 6-bit trim array is a 10 by 10 map of unit MIMs
 (1.44 um) whose binary groups are spread about the array's centre inside a ring of dummy units,
 with one nfet switch under each unit. The steering and reset switches, the latch, its buffers
@@ -235,12 +242,35 @@ reset switch on a metal4 column from its trim array. The sleep timer's devices s
 end of the rows with the detector, and its 24 by 6 um MIM above them, its plates dropping on
 metal4 where the long pfets leave room; its nets take tracks after all the others, so every
 earlier net keeps its track and the latch its wiring (15.0 and 20.3 fF on q and qb, as before).
-Wells and substrate are tied inside the cell and every port, en among them, is labelled on
-metal.
-signoff/empico_core.toml checks the drawn core alone (DRC in the KLayout deck and Magic's
-rules, LVS, capacitance extraction, and the core's dead-time row), signoff/empico.toml
-runs every row with the core extracted, and signoff/empico_passives.toml holds linearity at
-the two crossings of passives against transistors. `make layout_png` redraws doc/plots/empico_core_layout.png.
+The core's ports, en among them, are labelled on their metal3 tracks inside the channel.
+
+In empico_mirror (layout/empico_mirror.tcl) the 16 pair devices stand in two rows of ten facing
+a metal3 channel, d i o o i i o o i d above and d o i i o o i i o d below (i input, o output,
+d dummy), so both legs share one centroid in x and in y. The four dummies are in the schematic
+with every terminal on vdd. The cascodes (in, out, out, in), the replica, the bias and the
+power-down pfets continue the upper row, the nfets form a row of their own below the
+channel, and the wake timer's 13 by 13 um MIM sits over the short pfets. An n-tap strip stands
+in every gap between the tall devices. The output switch ends the upper row with iout on its
+outer terminal, so iout leaves on metal4 at the cell's right edge with 1.6 fF of wiring.
+
+empico_kick (layout/empico_kick.tcl) joins its six 90 um res_high_po strips end to end, so vdd
+and the timer both leave at the bottom, and stacks the three 22 by 22 um timer MIMs over the
+strips on one vss plate. The release gate and the latch stand in transistor rows below the
+strips, with the latch's two 5 by 5 um MIMs just above them.
+empico_buffer (layout/empico_buffer.tcl) is one row of its four devices, with in and out at
+the same height on opposite edges.
+
+| Cell | Size (um) | Area (um2) | Configuration and row on the extracted cell |
+|---|---|---|---|
+| empico_core | 154.5 by 120.3 | 18593 | signoff/empico_core.toml, residual_dead_time |
+| empico_mirror | 109.6 by 59.7 | 6538 | signoff/empico_mirror.toml, mirror_ratio and mirror_ratio_mismatch |
+| empico_kick | 22.7 by 111.3 | 2526 | signoff/empico_kick.toml, kick_release |
+| empico_buffer | 3.9 by 6.1 | 24 | signoff/empico_buffer.toml, buffer_transition |
+
+Each configuration checks its cell alone: DRC in the KLayout deck and Magic's rules, LVS,
+capacitance extraction and its row. signoff/empico.toml runs every row of the converter with
+the four leaves extracted, and signoff/empico_passives.toml holds linearity at the two crossings
+of passives against transistors. `make layout_png` redraws doc/plots/empico_core_layout.png.
 
 ![empico_core layout](doc/plots/empico_core_layout.png)
 
@@ -258,7 +288,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make test` | builds, runs the unit tests and the testbench of empico_cal, runs `signoff run` on every configuration in signoff/, one after the other, then prints signoff/pending |
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
 | `make -j8 crossings` | block benches, the power-down benches, trim_range, linearity, calibration and conversion at the crossings of the specification's ranges (calibration and conversion also at each crossing's process at 27 C and 1.8 V), one folder a run, logged to build/crossings.log |
-| `make layout` | draws empico_core into build/layout/ with Magic |
+| `make layout` | draws every block in layout/ into build/layout/ with Magic |
 | `make model` | compiles model/empico.va into build/model/empico.osdi with OpenVAF |
 | `make datasheet` | redraws the datasheet's plots from the last `make test` (installs matplotlib if missing) |
 
