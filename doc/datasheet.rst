@@ -18,10 +18,10 @@ capacitance, and empico_cal sets the code by timing 32 output periods against a 
 while a reference current of 1 uA is applied.
 
 Unless a figure says otherwise it comes from the CI run of 2026-12-25 on a clean clone, commit
-82138b0 (``signoff run`` of signoff/empico.toml, signoff/empico_core.toml and
-signoff/empico_passives.toml), with empico_core extracted from its layout (capacitance only)
-and the mirror, kick, buffer and standard cells simulated from their schematics. The sign-off
-tool words such whole-circuit figures "on the schematic", because only the core is drawn.
+13d77be (``signoff run`` of every configuration in signoff/), with empico_core, empico_mirror,
+empico_kick and empico_buffer each extracted from its own layout (capacitance only), the
+standard cells simulated from their schematics, and the estimated wire loads of the top level
+between the blocks, which are not yet joined into one macro.
 
 Pins
 ----
@@ -119,130 +119,142 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - Netlist
    * - gain at 27 C, 1.8 V, code from empico_cal (MHz/uA)
      - 0.98 to 1.02
-     - 1.0018
-     - 1.0078
-     - 0.9994
-     - extracted core
+     - 1.0021
+     - 1.0082
+     - 0.9998
+     - extracted leaves
    * - function (MHz/uA at 1 uA, searched code, clock running)
      - 0.98 to 1.02
-     - 1.0015
-     - 1.0005
-     - 0.9998
-     - extracted core
+     - 1.0018
+     - 1.0009
+     - 1.0002
+     - extracted leaves
    * - function_mismatch (MHz/uA)
      - 0.98 to 1.02
-     - 0.9961 to 1.0036
+     - 0.9961 to 1.0040
      -
      -
-     - extracted core
+     - extracted leaves
    * - linearity, 0.1 to 10 uA (%)
      - at most 2
-     - 0.78
-     - 1.30
-     - 0.83
-     - extracted core
+     - 0.79
+     - 1.24
+     - 0.82
+     - extracted leaves
    * - linearity_typical (%, stretch)
      - at most 1
-     - 0.78
+     - 0.79
      -
      -
-     - extracted core
+     - extracted leaves
    * - linearity_20ua (%, stretch)
      - at most 3
-     - 3.15 (missed)
-     - 4.78 (missed)
-     - 1.76
-     - extracted core
+     - 3.07 (missed)
+     - 4.61 (missed)
+     - 1.67
+     - extracted leaves
    * - drift, worst of six supply and temperature points (%)
      - at most 10
-     - 5.94
-     - 6.21
-     - 5.78
-     - extracted core
+     - 5.95
+     - 6.20
+     - 5.80
+     - extracted leaves
    * - trim_top (%)
      - at least 3
-     - 18.9
+     - 19.0
      - 16.2
-     - 22.3
-     - extracted core
+     - 22.4
+     - extracted leaves
    * - trim_bottom (%)
      - at least 3
      - 24.2
      - 29.9
      - 17.5
-     - extracted core
+     - extracted leaves
    * - trim_step (%)
      - at most 1.2
      - 0.929
      -
      -
-     - extracted core
+     - extracted leaves
    * - startup after 1.71 V on a 10 us ramp (us)
      - at most 5
-     - 0.63
-     - 0.57
-     - 1.07
-     - extracted core
+     - 0.73
+     - 0.18
+     - 1.18
+     - extracted leaves
    * - startup_mismatch (us)
      - at most 5
-     - 1.00
+     - 1.08
      -
      -
-     - extracted core
+     - extracted leaves
    * - supply_current at 10 uA (uA)
      - at most 80
-     - 32.6
+     - 32.8
      -
      -
-     - extracted core
+     - extracted leaves
    * - agreement, model against transistors at 1 uA and the picked code (%)
      - at most 1
-     - 0.164
-     - 0.290
-     - 0.132
-     - model and extracted core
+     - 0.202
+     - 0.343
+     - 0.163
+     - model and extracted leaves
    * - agreement_code0, at 1 uA and code 0 (%, own)
      - at most 1
-     - 0.258
-     - 0.419
-     - 0.161
-     - model and extracted core
+     - 0.309
+     - 0.474
+     - 0.235
+     - model and extracted leaves
    * - agreement_code63, at 1 uA and code 63 (%, own)
      - at most 1
-     - 0.053
-     - 0.069
-     - 0.066
-     - model and extracted core
+     - 0.076
+     - 0.110
+     - 0.091
+     - model and extracted leaves
    * - agreement_3ua, at 3 uA and the picked code (%, own)
      - at most 1
-     - 0.342
-     - 0.267
-     - 0.135
-     - model and extracted core
+     - 0.389
+     - 0.377
+     - 0.170
+     - model and extracted leaves
    * - model_closed_form (%, own)
      - at most 0.05
      - 0.0008
-     - 0.0021
-     - 0.0016
+     - 0.0020
+     - 0.0017
      - model
    * - linearity_passives (%, own, ff_hot_passives_high and ss_cold_passives_low)
      - at most 2
-     - 1.22 and 1.62
+     - 1.17 and 1.56
      -
      -
-     - extracted core
+     - extracted leaves
    * - mirror_ratio (%, own)
      - at most 0.3
-     - 0.022
-     - 0.069
+     - 0.023
      - 0.071
-     - schematic
+     - 0.071
+     - extracted mirror
    * - mirror_ratio_mismatch (%, own)
      - at most 0.3
-     - 0.123
+     - 0.117
      -
      -
-     - schematic
+     - extracted mirror
+   * - kick_release against 1.71 V on a 10 us ramp (us, own)
+     - -5 to 3
+     - -2.13
+     - -1.34
+     - -2.68
+     - extracted leaves
+   * - buffer_transition, worst edge at the flip-flop's D pin (ns, own)
+     - at most 1.5
+     - 0.200
+     - 0.238
+     - 0.231
+     - extracted buffer
    * - residual_dead_time (ns, own)
      - at most 0.3
      - 0.162
@@ -254,67 +266,67 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - 0.051
      - 0.049
      - 0.085
-     - extracted core
+     - extracted leaves
    * - dead_state_recovery (own)
      - 1
      - 1
      - 1
      - 1
-     - extracted core
+     - extracted leaves
    * - dark_supply, a ramp held anywhere (uA, own)
      - at most 80
      - 26.4
      - 14.4
      - 68.4
-     - extracted core
+     - extracted leaves
    * - bank_residue at 20 uA (%, own)
      - at most 1
      - 0.13
      - 0.42
      - 0.21
-     - extracted core
+     - extracted leaves
    * - off_supply, en low and 10 uA of light (uA, own)
      - at most 1
-     - 0.0060
+     - 0.0061
      - 0.0002
      - 0.59
-     - extracted core
+     - extracted leaves
    * - off_supply_typical (uA, own)
      - at most 0.1
-     - 0.0060
+     - 0.0061
      -
      -
-     - extracted core
+     - extracted leaves
    * - off_photodiode_bias, en low and 10 uA of light (mV, own)
      - at most 50
      - 9.5
      - 7.5
      - 11.2
-     - extracted core
+     - extracted leaves
    * - wake_up, from en rising to the first good edge at 1 uA (us, own)
      - at most 5
-     - 0.95
-     - 1.26
-     - 0.73
-     - extracted core
+     - 1.04
+     - 1.36
+     - 0.81
+     - extracted leaves
    * - wake_first_period, first whole period against the settled one (%, own)
      - at most 10
-     - 1.1
-     - 0.17
-     - 2.7
-     - extracted core
+     - 0.88
+     - 0.16
+     - 2.2
+     - extracted leaves
    * - sleep_glitches, pulses under 20 ns and runts after en falls (own)
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted leaves
    * - sleep_static, en falling to fout's last move (us, own)
      - at most 1
      - 0.16
      - 0.25
      - 0.11
-     - extracted core
+     - extracted leaves
 
 .. list-table:: empico_cal
    :header-rows: 1
@@ -378,35 +390,35 @@ test it where no parameter of the period is taken.
      - Agreement at 1 uA, picked code, 0, 32, 63 (%)
      - Agreement at 3 uA (%)
    * - tt, 27 C, 1.8 V
-     - 0.915
+     - 0.916
      - 20
-     - 1.0018
-     - -0.16, -0.26, -0.12, -0.05
-     - -0.34
+     - 1.0021
+     - -0.20, -0.31, -0.16, -0.08
+     - -0.39
    * - ss, 27 C, 1.8 V
      - 0.814
      - 8
-     - 1.0078
-     - -0.28, -0.34, -0.13, -0.03
-     - -0.59
+     - 1.0082
+     - -0.32, -0.39, -0.16, -0.05
+     - -0.65
    * - ff, 27 C, 1.8 V
-     - 1.034
+     - 1.035
      - 38
-     - 0.9994
-     - -0.12, -0.23, -0.12, -0.08
-     - -0.18
+     - 0.9998
+     - -0.15, -0.28, -0.18, -0.11
+     - -0.23
    * - ss_cold
-     - 0.864
+     - 0.865
      - 15
-     - 1.0003
-     - -0.29, -0.42, -0.18, -0.07
-     - -0.27
+     - 1.0008
+     - -0.34, -0.47, -0.23, -0.11
+     - -0.38
    * - ff_hot
-     - 0.974
+     - 0.975
      - 28
-     - 0.9999
-     - -0.13, -0.16, -0.10, -0.07
-     - -0.14
+     - 1.0001
+     - -0.16, -0.24, -0.13, -0.09
+     - -0.17
 
 .. list-table:: Dead time at code 32, from the same runs
    :header-rows: 1
@@ -417,30 +429,30 @@ test it where no parameter of the period is taken.
      - Lead Rz (C - Cr) (ns)
      - Residual at 0.1, 1, 10 uA (ns)
    * - tt, 27 C, 1.8 V
-     - 60.7, 9.10, 0.43
-     - 20.9, 11.4, 4.76
+     - 60.8, 9.10, 0.43
+     - 21.0, 11.4, 4.76
      - 4.90
-     - 16.0, 6.46, -0.14
+     - 16.1, 6.46, -0.14
    * - ss, 27 C, 1.8 V
-     - 76.0, 10.9, 0.03
-     - 26.2, 13.6, 5.68
+     - 75.9, 10.9, 0.03
+     - 26.1, 13.6, 5.68
      - 6.41
-     - 19.8, 7.18, -0.73
+     - 19.7, 7.16, -0.73
    * - ff, 27 C, 1.8 V
      - 32.4, 6.38, 0.65
      - 11.8, 9.36, 4.02
      - 3.63
      - 8.13, 5.73, 0.39
    * - ss_cold
-     - 78.4, 12.7, 0.29
-     - 22.0, 13.6, 5.51
+     - 78.5, 12.7, 0.29
+     - 22.0, 13.5, 5.51
      - 6.38
-     - 15.6, 7.17, -0.87
+     - 15.6, 7.14, -0.87
    * - ff_hot
-     - 16.6, 5.20, 0.49
-     - -0.18, 7.85, 4.00
+     - 16.6, 5.21, 0.49
+     - -0.21, 7.87, 4.00
      - 3.73
-     - -3.91, 4.12, 0.27
+     - -3.94, 4.15, 0.27
 
 The effective dead time is the core's half period less C(32) Vt / I. The latch delay runs from
 the ramp reaching Vt to the rise of q, and it is close to zero at 0.1 uA because Vt is read on
@@ -455,8 +467,8 @@ MHz/uA and the agreement within 0.56% (crossings record, section Calibration at 
 on the tree of commit 32141ab, before the power-down).
 
 The model's search picks a code one step from the transistors' own search only where the
-rounding window is close to a tie. At ss, 27 C, 1.8 V it picks 8 (1.0078 MHz/uA) where the
-transistors picked 9 (0.9978, crossings record), because the model reads 0.28% low there.
+rounding window is close to a tie. At ss, 27 C, 1.8 V it picks 8 (1.0082 MHz/uA) where the
+transistors picked 9 (0.9978, crossings record), because the model reads 0.32% low there.
 
 Gain over supply and temperature
 --------------------------------
@@ -476,26 +488,26 @@ gain at 1 uA at 1.71 and 1.89 V and -40, 27 and 85 C (same run, extracted core):
      - 1.89 V, 27 C
      - 1.89 V, 85 C
    * - tt
-     - +5.94
-     - +4.05
-     - +2.40
-     - -2.06
-     - -3.67
-     - -5.75
+     - +5.95
+     - +4.06
+     - +2.41
+     - -2.05
+     - -3.65
+     - -5.74
    * - ss_cold
-     - +6.21
-     - +4.22
-     - +2.23
-     - -1.86
+     - +6.20
+     - +4.23
+     - +2.22
+     - -1.87
      - -3.83
-     - -5.73
+     - -5.72
    * - ff_hot
-     - +5.56
-     - +4.09
-     - +2.32
-     - -2.18
-     - -3.90
-     - -5.78
+     - +5.54
+     - +4.07
+     - +2.31
+     - -2.19
+     - -3.94
+     - -5.80
 
 The supply coefficient of the held gain is -43% per volt at tt (-0.43% per 10 mV), and -45 and
 -44% per volt at ss_cold and ff_hot, from 1.71 to 1.89 V at 27 C. The temperature coefficient
@@ -503,16 +515,18 @@ is -0.029% per kelvin at tt, and -0.031 and -0.027% per kelvin at ss_cold and ff
 to 85 C averaged over the two supplies. The held gain therefore leaves the 2% band a few tens of
 millivolts from 1.8 V.
 Where the chip trims at its operating condition, the search holds 2% there: the calibration
-bench's search at the full corners gave 1.0003 MHz/uA at ss_cold (1.71 V, -40 C) and 0.9999 at
+bench's search at the full corners gave 1.0008 MHz/uA at ss_cold (1.71 V, -40 C) and 1.0001 at
 ff_hot (1.89 V, 85 C).
 
 Supply current
 --------------
 
-At tt, from the supply bench (vdd pin, input current included, en high): 2.9 uA at 1 nA input
-over the first whole period, 3.4 uA at 0.1 uA, 6.5 uA at 1 uA and 32.6 uA at 10 uA, of which
-2.0 uA are the mirror's replica and bias branches. In the dark, with both ramps discharged, the
-core draws 1.28 uA at tt, 1.21 uA at ss_cold and 1.47 uA at ff_hot (dark_supply bench). With en low and 10 uA of light the channel draws 6.0 nA at tt, 0.19 nA at
+At tt, from the supply bench (vdd pin, input current included, en high): 3.1 uA at 1 nA input
+over the first whole period, 3.5 uA at 0.1 uA, 6.6 uA at 1 uA and 32.8 uA at 10 uA. At 10 uA the two legs
+of the mirror take 20 uA, and the replica and bias branches, the core and the buffer the other
+12.8 uA (2.0 uA of it in the replica and bias branches on the schematic mirror, CI run of
+commit 82138b0). In the dark, with both ramps discharged, the
+core draws 1.28 uA at tt, 1.21 uA at ss_cold and 1.47 uA at ff_hot (dark_supply bench). With en low and 10 uA of light the channel draws 6.1 nA at tt, 0.19 nA at
 ss_cold and 0.59 uA at ff_hot (section Power-down). The calibration logic's supply is not
 included.
 
@@ -539,7 +553,7 @@ en low powers the channel down. en is asynchronous and may fall or rise at any p
      - ss_cold
      - ff_hot
    * - Supply current with en low (uA)
-     - 0.0060
+     - 0.0061
      - 0.0002
      - 0.59
    * - Photodiode voltage with en low (mV)
@@ -547,13 +561,13 @@ en low powers the channel down. en is asynchronous and may fall or rise at any p
      - -7.5
      - -11.2
    * - First good fout edge after en rises through vdd/2 (us)
-     - 0.95
-     - 1.26
-     - 0.73
+     - 1.04
+     - 1.36
+     - 0.81
    * - First whole period after en rises, against the settled one (%)
-     - -1.1
-     - -0.17
-     - -2.7
+     - -0.88
+     - -0.16
+     - -2.2
    * - fout pulses under 20 ns or runts after en falls, four phases
      - 0
      - 0

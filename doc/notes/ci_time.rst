@@ -58,3 +58,10 @@ of the supply bench and the two planted power-down faults, which rerun off_suppl
 en caught by sleep_glitches, set the latch running at some 260 MHz, so each of its three bench
 runs took 4.7 to 8.4 minutes and the whole run 1596 s and 99.0 CPU minutes; caught by the
 photodiode's voltage in off_supply, the same fault costs seconds.
+
+Drawing the mirror, the kick and the buffer, with a configuration and row of their own each, the
+mirror's three faults moved into its layout (each rebuilds every layout before it reruns its
+row) and every converter row on the four extracted leaves brought the whole run to 1197 s of
+wall time and 107.0 CPU minutes (commit 13d77be), close to the budget of 110. The kick's own
+configuration reruns kick_ramps on the whole circuit at three corners, and the calibration
+bench at one corner now takes about 4.4 minutes.

@@ -5,7 +5,7 @@ on SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MH
 runs from 1.71 to 1.89 V and -40 to 85 C. A search at start-up trims the gain to within 2% at
 27 C and 1.8 V at every process corner. With that code held, the gain moves by about -0.43% per
 10 mV of supply and -0.029% per kelvin at tt, and by at most 6.2% over the whole range (drift
-bench on the extracted core, CI run of commit 82138b0). A search run at the operating condition
+bench on the extracted blocks, CI run of commit 13d77be). A search run at the operating condition
 trims to within 2% there. A pin en powers the channel down: with en low the photodiode is held at
 zero bias, the mirror carries no current, both ramps are held discharged with fout high, and the
 channel draws 6 nA at tt with 10 uA of light; the first good fout edge comes about 1 us after en
@@ -46,67 +46,69 @@ The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every ro
 figure at each corner, the calibration at each corner and the main curves.
 
 The table is from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
-commit 82138b0), in which `signoff run signoff/empico.toml` simulated every row with
-empico_core extracted from its layout (area 18593 um2, capacitance only) and the mirror, kick,
-buffer and standard cells from their schematics. residual_dead_time comes from
-`signoff run signoff/empico_core.toml` on the core alone, extracted, and linearity_passives
-from `signoff run signoff/empico_passives.toml`, in the same CI run. signoff words a
-whole-circuit row "on the schematic" because the other blocks have no layout yet. Mismatch
-rows use 8 fixed-seed samples at tt. The limits are the specification's, and those of the
-rows marked own are the project's.
+commit 13d77be), in which `signoff run` of signoff/empico.toml simulated every row with
+empico_core, empico_mirror, empico_kick and empico_buffer each extracted from its own layout
+(capacitance only), the standard cells from their schematics and the estimated wire loads of
+ip/empico.spice between the blocks. residual_dead_time, mirror_ratio, kick_release and
+buffer_transition come from the configuration of that block alone (signoff/empico_core.toml,
+empico_mirror.toml, empico_kick.toml, empico_buffer.toml), and linearity_passives from
+signoff/empico_passives.toml, in the same CI run. Mismatch rows use 8 fixed-seed samples at tt.
+The limits are the specification's, and those of the rows marked own are the project's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0018 | 1.0078 | 0.9994 |
-| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0015 | 1.0005 | 0.9998 |
-| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9961 to 1.0036 | | |
-| linearity (%), 0.1 to 10 uA | at most 2 | 0.78 | 1.30 | 0.83 |
-| linearity_typical (%, stretch) | at most 1 | 0.78 | | |
-| linearity_20ua (%, stretch) | at most 3 | 3.15 (missed) | 4.78 (missed) | 1.76 |
-| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.94 | 6.21 | 5.78 |
-| trim_top (%) | at least 3 | 18.9 | 16.2 | 22.3 |
+| gain (MHz/uA at 27 C and 1.8 V, transistors at the code empico_cal picks around the model) | 0.98 to 1.02 | 1.0021 | 1.0082 | 0.9998 |
+| function, function_typical (MHz/uA, whole circuit, clock running) | 0.98 to 1.02 | 1.0018 | 1.0009 | 1.0002 |
+| function_mismatch (MHz/uA, 8 samples) | 0.98 to 1.02 | 0.9961 to 1.0040 | | |
+| linearity (%), 0.1 to 10 uA | at most 2 | 0.79 | 1.24 | 0.82 |
+| linearity_typical (%, stretch) | at most 1 | 0.79 | | |
+| linearity_20ua (%, stretch) | at most 3 | 3.07 (missed) | 4.61 (missed) | 1.67 |
+| drift (%, worst of 6 supply and temperature points) | at most 10 | 5.95 | 6.20 | 5.80 |
+| trim_top (%) | at least 3 | 19.0 | 16.2 | 22.4 |
 | trim_bottom (%) | at least 3 | 24.2 | 29.9 | 17.5 |
 | trim_step (%) | at most 1.2 | 0.929 | | |
-| startup (us after 1.71 V) | at most 5 | 0.63 | 0.57 | 1.07 |
-| startup_mismatch (us, worst of 8) | at most 5 | 1.00 | | |
-| supply_current (uA at 10 uA input) | at most 80 | 32.6 | | |
-| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.164 | 0.290 | 0.132 |
-| agreement_code0 (%, own row, 1 uA, code 0) | at most 1 | 0.258 | 0.419 | 0.161 |
-| agreement_code63 (%, own row, 1 uA, code 63) | at most 1 | 0.053 | 0.069 | 0.066 |
-| agreement_3ua (%, own row, 3 uA, the picked code) | at most 1 | 0.342 | 0.267 | 0.135 |
-| model_closed_form (%, own row, model alone at its seven reads) | at most 0.05 | 0.0008 | 0.0021 | 0.0016 |
+| startup (us after 1.71 V) | at most 5 | 0.73 | 0.18 | 1.18 |
+| startup_mismatch (us, worst of 8) | at most 5 | 1.08 | | |
+| supply_current (uA at 10 uA input) | at most 80 | 32.8 | | |
+| agreement (%, model against transistors at 1 uA and the picked code) | at most 1 | 0.202 | 0.343 | 0.163 |
+| agreement_code0 (%, own row, 1 uA, code 0) | at most 1 | 0.309 | 0.474 | 0.235 |
+| agreement_code63 (%, own row, 1 uA, code 63) | at most 1 | 0.076 | 0.110 | 0.091 |
+| agreement_3ua (%, own row, 3 uA, the picked code) | at most 1 | 0.389 | 0.377 | 0.170 |
+| model_closed_form (%, own row, model alone at its seven reads) | at most 0.05 | 0.0008 | 0.0020 | 0.0017 |
 | logic_bench (failed cases of 11, empico_cal around the model) | 0 | 0 | | |
 | logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | | |
 | flow_setup_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 9.74 | | |
 | flow_hold_slack (ns, worst of slow and fast, 5% derate) | at least 0 | 0.167 | | |
 | flow_violations (routing, slew, capacitance, fanout, antenna) | 0 | 0 | | |
-| mirror_ratio (%, own row) | at most 0.3 | 0.022 | 0.069 | 0.071 |
-| mirror_ratio_mismatch (%, own row, worst of 8) | at most 0.3 | 0.123 | | |
-| residual_dead_time (ns, own row, magnitude) | at most 0.3 | 0.162 | 0.252 | 0.043 |
+| mirror_ratio (%, own row, extracted mirror alone) | at most 0.3 | 0.023 | 0.071 | 0.071 |
+| mirror_ratio_mismatch (%, own row, extracted mirror alone, worst of 8) | at most 0.3 | 0.117 | | |
+| residual_dead_time (ns, own row, extracted core alone, magnitude) | at most 0.3 | 0.162 | 0.252 | 0.043 |
+| kick_release (us against the source's 1.71 V on a 10 us ramp, own row) | -5 to 3 | -2.13 | -1.34 | -2.68 |
+| buffer_transition (ns, own row, worst edge at the flip-flop's D pin, extracted buffer alone) | at most 1.5 | 0.200 | 0.238 | 0.231 |
 | reset_at_flip (nA, own row) | at most 10 | 0.051 | 0.049 | 0.085 |
 | dead_state_recovery (own row) | 1 | 1 | 1 | 1 |
 | dead_state_recovery_mismatch (own row, states 5, 0 and 6, 8 samples) | 1 | 1 in every sample | | |
 | dark_supply (uA, own row, a ramp held anywhere) | at most 80 | 26.4 | 14.4 | 68.4 |
 | bank_residue (%, own row, 20 uA, code 0) | at most 1 | 0.13 | 0.42 | 0.21 |
-| off_supply (uA, own row, en low, 10 uA of light) | at most 1 | 0.0060 | 0.0002 | 0.59 |
-| off_supply_typical (uA, own row) | at most 0.1 | 0.0060 | | |
+| off_supply (uA, own row, en low, 10 uA of light) | at most 1 | 0.0061 | 0.0002 | 0.59 |
+| off_supply_typical (uA, own row) | at most 0.1 | 0.0061 | | |
 | off_photodiode_bias (mV, own row, en low, 10 uA of light, magnitude) | at most 50 | 9.5 | 7.5 | 11.2 |
-| wake_up (us from en rising, own row, 1 uA) | at most 5 | 0.95 | 1.26 | 0.73 |
-| wake_first_period (%, own row, first whole period against the settled one, magnitude) | at most 10 | 1.1 | 0.17 | 2.7 |
+| wake_up (us from en rising, own row, 1 uA) | at most 5 | 1.04 | 1.36 | 0.81 |
+| wake_first_period (%, own row, first whole period against the settled one, magnitude) | at most 10 | 0.88 | 0.16 | 2.2 |
 | sleep_glitches (own row, pulses under 20 ns and runts, four phases at 1 uA) | 0 | 0 | 0 | 0 |
 | sleep_static (us from en falling to fout's last move, own row, worst of four phases) | at most 1 | 0.16 | 0.25 | 0.11 |
 
 | Row | Limit | ff_hot_passives_high | ss_cold_passives_low |
 |---|---|---|---|
-| linearity_passives (%, own row, signoff/empico_passives.toml) | at most 2 | 1.22 | 1.62 |
+| linearity_passives (%, own row, signoff/empico_passives.toml) | at most 2 | 1.17 | 1.56 |
 
 At the other crossings of the specification's ranges the linearity error reads 0.77% at sf,
 0.90% at fs, 0.83% at ss, 85 C, 1.71 V, 0.78% at ff, 85 C, 1.71 V with passives low and
 0.66% at ss, -40 C, 1.89 V with passives high (`make -j8 crossings` on the tree of commit
 0d9a952, extracted core, doc/crossings.rst).
 
-The supply bench at tt reads 2.9 uA at 1 nA input with en high (over its first whole period),
-3.4 uA at 0.1 uA, 6.5 uA at 1 uA and 32.6 uA at 10 uA. The bank keeps 0.19, 0.02 and 0.13% of its
+The supply bench at tt reads 3.1 uA at 1 nA input with en high (over its first whole period),
+3.5 uA at 0.1 uA, 6.6 uA at 1 uA and 32.8 uA at 10 uA. The bank keeps 0.19, 0.02 and 0.13% of its
 peak at 1, 10 and 20 uA at tt, and 0.02, 0.34 and 0.42% at ss_cold, when its reset lets go
 (core_bank, code 0). Above full scale the gain rises, so the
 20 uA stretch row is missed at tt and ss_cold.
@@ -118,22 +120,22 @@ shown at 27 C and 1.8 V (the gain row) and at its full corner (the agreement row
 
 | Condition | Untrimmed gain at code 32 (MHz/uA) | Code | Trimmed gain (MHz/uA) | Agreement at 1 uA, picked code / 0 / 32 / 63 (%) | Agreement at 3 uA (%) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.915 | 20 | 1.0018 | -0.16 / -0.26 / -0.12 / -0.05 | -0.34 |
-| ss, 27 C, 1.8 V | 0.814 | 8 | 1.0078 | -0.28 / -0.34 / -0.13 / -0.03 | -0.59 |
-| ff, 27 C, 1.8 V | 1.034 | 38 | 0.9994 | -0.12 / -0.23 / -0.12 / -0.08 | -0.18 |
-| ss_cold | 0.864 | 15 | 1.0003 | -0.29 / -0.42 / -0.18 / -0.07 | -0.27 |
-| ff_hot | 0.974 | 28 | 0.9999 | -0.13 / -0.16 / -0.10 / -0.07 | -0.14 |
+| tt, 27 C, 1.8 V | 0.916 | 20 | 1.0021 | -0.20 / -0.31 / -0.16 / -0.08 | -0.39 |
+| ss, 27 C, 1.8 V | 0.814 | 8 | 1.0082 | -0.32 / -0.39 / -0.16 / -0.05 | -0.65 |
+| ff, 27 C, 1.8 V | 1.035 | 38 | 0.9998 | -0.15 / -0.28 / -0.18 / -0.11 | -0.23 |
+| ss_cold | 0.865 | 15 | 1.0008 | -0.34 / -0.47 / -0.23 / -0.11 | -0.38 |
+| ff_hot | 0.975 | 28 | 1.0001 | -0.16 / -0.24 / -0.13 / -0.09 | -0.17 |
 
 The half period splits into the charge C Vt, the charge that C Vt leaves out, the latch delay
 and the lead of the ramp node over its bank (section Calibration below). At code 32:
 
 | Condition | Effective dead time at 0.1 / 1 / 10 uA (ns) | Latch delay at 0.1 / 1 / 10 uA (ns) | Lead Rz (C - Cr) (ns) | Residual at 0.1 / 1 / 10 uA (ns) | Charge beyond C Vt at 0.1 / 1 / 10 uA (fC) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 60.7 / 9.10 / 0.43 | 20.9 / 11.4 / 4.76 | 4.90 | 16.0 / 6.46 / -0.14 | 4.5 / 2.6 / 5.4 |
-| ss, 27 C, 1.8 V | 76.0 / 10.9 / 0.03 | 26.2 / 13.6 / 5.68 | 6.41 | 19.8 / 7.18 / -0.73 | 5.6 / 3.7 / 7.2 |
+| tt, 27 C, 1.8 V | 60.8 / 9.10 / 0.43 | 21.0 / 11.4 / 4.76 | 4.90 | 16.1 / 6.46 / -0.14 | 4.5 / 2.6 / 5.4 |
+| ss, 27 C, 1.8 V | 75.9 / 10.9 / 0.03 | 26.1 / 13.6 / 5.68 | 6.41 | 19.7 / 7.16 / -0.73 | 5.6 / 3.7 / 7.2 |
 | ff, 27 C, 1.8 V | 32.4 / 6.38 / 0.65 | 11.8 / 9.36 / 4.02 | 3.63 | 8.13 / 5.73 / 0.39 | 2.4 / 0.7 / 2.5 |
-| ss_cold | 78.4 / 12.7 / 0.29 | 22.0 / 13.6 / 5.51 | 6.38 | 15.6 / 7.17 / -0.87 | 6.2 / 5.4 / 10.9 |
-| ff_hot | 16.6 / 5.20 / 0.49 | -0.18 / 7.85 / 4.00 | 3.73 | -3.91 / 4.12 / 0.27 | 2.1 / 1.1 / 2.1 |
+| ss_cold | 78.5 / 12.7 / 0.29 | 22.0 / 13.5 / 5.51 | 6.38 | 15.6 / 7.14 / -0.87 | 6.2 / 5.5 / 10.9 |
+| ff_hot | 16.6 / 5.21 / 0.49 | -0.21 / 7.87 / 4.00 | 3.73 | -3.94 / 4.15 / 0.27 | 2.1 / 1.1 / 2.1 |
 
 The effective dead time is the core's half period less C(32) Vt / I. The residual is the latch
 delay less the lead, and it is large at low current, where its charge is small. The latch delay
@@ -146,10 +148,10 @@ MHz/uA and agreement within 0.56% (doc/crossings.rst, on the tree of commit 3214
 power-down).
 
 signoff/pending lists what is open: the core's own residual dead time at four crossings, where
-whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 929 s of wall time and
-85.9 CPU minutes (user and system) on eight cores, as .ci/run prints them
-(doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one corner, took
-about 3.7 minutes.
+whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 1197 s of wall time and
+107.0 CPU minutes (user and system) on eight cores, as .ci/run prints them, close to the budget
+of 110 (doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one corner,
+took about 4.4 minutes.
 
 ## Blocks
 
@@ -212,10 +214,10 @@ reads 74 uA at tt; tests/faults/clamp_on_en.patch draws the clamp's gate on en i
 inverse, and off_photodiode_bias reads about 0.48 V of forward bias. Both patch the mirror's
 layout script.
 
-With en low and 10 uA of light the channel draws 6.0 nA at tt, 0.19 nA at ss_cold and 0.59 uA at
+With en low and 10 uA of light the channel draws 6.1 nA at tt, 0.19 nA at ss_cold and 0.59 uA at
 ff_hot (CI run above). At ff_hot most of it is the subthreshold leakage of the latch's lvt
 pull-up on qb, 0.43 of 0.56 uA, from a run by hand on the schematic at ff_hot that printed each
-pfet's current. With en high at 1 nA of light the channel draws 2.9 uA at tt (supply bench). A search of
+pfet's current. With en high at 1 nA of light the channel draws 3.1 uA at tt (supply bench). A search of
 empico_cal started with en low sees a static fout and ends stalled after 4096 clocks with the
 trim at 32, as in the logic bench's case of a fout that stops; no search was run with en low.
 At the seven crossings the three benches meet every row (doc/crossings.rst).
