@@ -170,7 +170,8 @@ fails when the netlist and the script disagree.
 
 ## Power-down
 
-en is active high and asynchronous; empico_cal and the trim pins need no change for it. With en
+en is active high and asynchronous; empico_cal and the trim pins need no change for it. The
+figures of this section come from the CI run of 13d77be unless they name another. With en
 low:
 
 - **Photodiode at zero bias.** An nfet clamp (4/1) in the mirror holds ipd at vss, so the
@@ -211,8 +212,8 @@ a runt, fout leaving a rail by a tenth of vdd and coming back without crossing v
 time is fout's last crossing of a tenth, a half or nine tenths of vdd after en falls.
 tests/faults/replica_switch_on_vdd.patch draws the replica switch's gate on vdd, and off_supply
 reads 74 uA at tt; tests/faults/clamp_on_en.patch draws the clamp's gate on en instead of its
-inverse, and off_photodiode_bias reads about 0.48 V of forward bias. Both patch the mirror's
-layout script.
+inverse, and off_photodiode_bias reads about 0.48 V of forward bias (both read by hand with
+`signoff sim` on a patched copy at tt). Both patch the mirror's layout script.
 
 With en low and 10 uA of light the channel draws 6.1 nA at tt, 0.19 nA at ss_cold and 0.59 uA at
 ff_hot (CI run above). At ff_hot most of it is the subthreshold leakage of the latch's lvt
@@ -261,6 +262,8 @@ strips on one vss plate. The release gate and the latch stand in transistor rows
 strips, with the latch's two 5 by 5 um MIMs just above them.
 empico_buffer (layout/empico_buffer.tcl) is one row of its four devices, with in and out at
 the same height on opposite edges.
+
+Sizes and areas are those that signoff printed in the CI run of 13d77be.
 
 | Cell | Size (um) | Area (um2) | Configuration and row on the extracted cell |
 |---|---|---|---|
