@@ -9,12 +9,21 @@ POWER_DOWN_BENCHES := off_supply wake_up sleep_glitches
 CROSSINGS := sf fs ss_hot ff_hot_low_supply ss_cold_high_supply ff_hot_passives_high ss_cold_passives_low
 RAMPS := ramp_1us ramp_100us ramp_1ms
 
-.PHONY: all deps build layout model layout_png datasheet sim test unit signoff pending blocks crossings clean
+.PHONY: all deps build layout model wire_loads layout_png datasheet sim test unit signoff pending blocks crossings clean
 
 all: build
 
+# the core's schematic is simulated with the wire loads of its drawing spliced in, and the build
+# fails when the committed loads no longer match the drawn core
 build: layout model
 	$(PYTHON) scripts/trim_array.py --check --netlist ip/empico_core.spice
+	$(SIGNOFF) extract signoff/empico_core.toml empico_core > build/extract.log
+	$(PYTHON) scripts/core_wire_loads.py --check --extracted build/extracted/empico_core.spice \
+	  --merge build/schematic/empico_core.spice
+
+wire_loads: layout
+	$(SIGNOFF) extract signoff/empico_core.toml empico_core > build/extract.log
+	$(PYTHON) scripts/core_wire_loads.py --extracted build/extracted/empico_core.spice
 
 model: build/model/empico.osdi
 

@@ -106,7 +106,11 @@ Characteristics
 
 Rows of the specification and of the project (own), with the limit and the figure at each
 corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_hot is ff,
-1.89 V, 85 C with passives low. Mismatch rows use 8 fixed-seed samples at tt.
+1.89 V, 85 C with passives low. Mismatch rows use 8 fixed-seed samples at tt. trim_step is
+stated on the schematic, and its figure comes from signoff/empico_schematic.toml, which
+simulates the core's schematic with the wire loads estimated from its extraction
+(ip/empico_core_wires.spice) at all 64 codes. On the extracted core the trim_step bench of
+signoff/empico.toml reads 0.929% at the codes around its largest predicted steps.
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +175,12 @@ corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_h
      - 29.9
      - 17.5
      - extracted leaves
-   * - trim_step (%)
+   * - trim_step, every code at 1 uA (%)
      - at most 1.2
-     - 0.929
+     - 0.908
      -
      -
-     - extracted leaves
+     - core schematic with estimated wire loads
    * - startup after 1.71 V on a 10 us ramp (us)
      - at most 5
      - 0.73

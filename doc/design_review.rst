@@ -338,3 +338,21 @@ and G6 come from this project's calibration and conversion benches run at the se
        below zero is a value, and the calibration and conversion benches join
        ``make crossings``.
      - calibration bench at the seven crossings, recorded in doc/crossings.rst
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The core's schematic had no wire loads, so its trim step at tt read 1.26%.
+     - medium
+     - Loads estimated from the drawn core's extraction, spliced in for simulation alone.
+     - trim_step_schematic row

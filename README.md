@@ -52,7 +52,11 @@ empico_core, empico_mirror, empico_kick and empico_buffer each extracted from it
 ip/empico.spice between the blocks. residual_dead_time, mirror_ratio, kick_release and
 buffer_transition come from the configuration of that block alone (signoff/empico_core.toml,
 empico_mirror.toml, empico_kick.toml, empico_buffer.toml), and linearity_passives from
-signoff/empico_passives.toml, in the same CI run. Mismatch rows use 8 fixed-seed samples at tt.
+signoff/empico_passives.toml, in the same CI run. trim_step is stated on the schematic, and its
+figure comes from signoff/empico_schematic.toml in the same run, with the core's schematic
+carrying the estimated wire loads of its drawing and every code simulated. The locked row in
+signoff/empico.toml reads 0.929% on the extracted core, at the codes around its largest
+predicted steps. Mismatch rows use 8 fixed-seed samples at tt.
 The limits are the specification's, and those of the rows marked own are the project's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -66,7 +70,7 @@ The limits are the specification's, and those of the rows marked own are the pro
 | drift (%, worst of 6 supply and temperature points) | at most 10 | 5.95 | 6.20 | 5.80 |
 | trim_top (%) | at least 3 | 19.0 | 16.2 | 22.4 |
 | trim_bottom (%) | at least 3 | 24.2 | 29.9 | 17.5 |
-| trim_step (%) | at most 1.2 | 0.929 | | |
+| trim_step (%, core's schematic, every code) | at most 1.2 | 0.908 | | |
 | startup (us after 1.71 V) | at most 5 | 0.73 | 0.18 | 1.18 |
 | startup_mismatch (us, worst of 8) | at most 5 | 1.08 | | |
 | supply_current (uA at 10 uA input) | at most 80 | 32.8 | | |
@@ -166,7 +170,11 @@ took about 4.4 minutes.
 | empico (model) | model/empico.va | vdd vss ipd trim0..trim5 fout | Verilog-A phase integrator for the calibration records, compiled by OpenVAF; it models the running channel and has no en |
 
 The trim arrays inside empico_core are typed out by scripts/trim_array.py, and `make build`
-fails when the netlist and the script disagree.
+fails when the netlist and the script disagree. ip/empico_core_wires.spice holds the estimated
+wire loads of the drawn core, written by scripts/core_wire_loads.py from its extraction. LVS
+compares ip/empico_core.spice without them, and the core's schematic is simulated with them
+spliced in (build/schematic/empico_core.spice, signoff/empico_schematic.toml). `make build`
+fails when they no longer match the drawing, and `make wire_loads` writes them again.
 
 ## Power-down
 
@@ -294,6 +302,7 @@ OPEN means that everything that failed is listed in signoff/pending.
 | `make blocks` | block benches at tt, ss_cold and ff_hot, logged to build/blocks.log |
 | `make -j8 crossings` | block benches, the power-down benches, trim_range, linearity, calibration and conversion at the crossings of the specification's ranges (calibration and conversion also at each crossing's process at 27 C and 1.8 V), one folder a run, logged to build/crossings.log |
 | `make layout` | draws every block in layout/ into build/layout/ with Magic |
+| `make wire_loads` | writes the core's estimated wire loads again from its extraction |
 | `make model` | compiles model/empico.va into build/model/empico.osdi with OpenVAF |
 | `make datasheet` | redraws the datasheet's plots from the last `make test` (installs matplotlib if missing) |
 
