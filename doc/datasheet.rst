@@ -5,10 +5,12 @@ empico is a current-to-frequency converter for the light channel of an ambient-l
 SKY130. It turns a photocurrent of 0.1 to 10 uA into a square wave of 1.00 MHz per uA and runs
 from 1.71 to 1.89 V and -40 to 85 C. Its calibration logic empico_cal trims the gain at start-up
 to within 2% at 27 C and 1.8 V at every process corner. With that code held, the gain follows
-supply and temperature as the section Gain over supply and temperature gives, and a search run
-at the operating condition trims to within 2% there. With en low the channel is powered down: it
-draws 6 nA at tt with 10 uA of light, holds the photodiode at zero bias and fout high, and gives
-its first good edge about 1 us after en rises (section Power-down).
+supply and temperature as the section Gain over supply and temperature gives. A search run at
+the operating condition trims to within 2% there at tt, ss and ff with their own passives, but
+not at the two crossings of transistors and passives that the same section names. With en low
+the channel is powered down: it draws 6 nA at tt with 10 uA of light, holds the photodiode at
+zero bias and fout high, and gives its first good edge about 1 us after en rises (section
+Power-down).
 
 The input current is mirrored onto two MIM ramp capacitors that charge in turn. Each ramp ends
 when it crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that
@@ -518,9 +520,14 @@ The supply coefficient of the held gain is -43% per volt at tt (-0.43% per 10 mV
 is -0.029% per kelvin at tt, and -0.031 and -0.027% per kelvin at ss_cold and ff_hot, from -40
 to 85 C averaged over the two supplies. The held gain therefore leaves the 2% band a few tens of
 millivolts from 1.8 V.
-Where the chip trims at its operating condition, the search holds 2% there: the calibration
-bench's search at the full corners gave 1.0008 MHz/uA at ss_cold (1.71 V, -40 C) and 1.0001 at
-ff_hot (1.89 V, 85 C).
+Where the chip trims at its operating condition at tt, ss or ff with their own passives, the
+search holds 2% there: the calibration bench's search at the full corners gave 1.0008 MHz/uA at
+ss_cold (1.71 V, -40 C) and 1.0001 at ff_hot (1.89 V, 85 C). It fails where a skewed transistor
+corner and the passives move the gain the same way at an end of the supply and temperature
+range. At fs with passives high, 85 C and 1.89 V, the gain at code 0 lies below the target, and
+at sf with passives low, -40 C and 1.71 V, the gain at code 63 lies above it, so the search ends
+at that end of the trim range with the gain outside 2%. No row of the specification is stated
+at those conditions.
 
 Supply current
 --------------
@@ -611,8 +618,9 @@ both reset switches and the ramp-side NOR of the latch. Each half period runs fr
 crossing of the latch's trip point and has errors of its own, so a period holds two
 independent halves. Four terms add in power:
 
-* The noise of the ramp current (photodiode and mirror), integrated over each half period from
-  10 Hz up.
+* The mirror's noise in the ramp current, integrated over each half period from 10 Hz up.
+  The bench model's photocurrent is a noiseless source, so the term holds the mirror and the
+  junction's leakage.
 * The latch's input-referred noise at its trip point (output noise over the DC gain), which
   the ramp's slope turns into time at the crossing.
 * The thermal noise of Rz, which reaches the latch input through the ramp node. It is read
@@ -737,8 +745,8 @@ independent halves. Four terms add in power:
      - 42.7 (427)
      - 48.6
 
-The current's noise dominates at every corner and input. At 1 uA and tt, Rz and the reset add
-47 and 66 ps beside 339 ps from the current and 81 ps from the latch.
+The mirror's noise dominates at every corner and input. At 1 uA and tt, Rz and the reset add
+47 and 66 ps beside 339 ps from the mirror and 81 ps from the latch.
 
 The estimate leaves several effects out. The crossing is treated as slow, so the latch and Rz
 are read through the NOR's small-signal gain and output pole. At 10 uA the ramp crosses the
@@ -747,9 +755,12 @@ reach the crossing. The last column bounds that case with all of Rz's noise on t
 which is close to kT/C of the node. The copies carry no wiring capacitance on the ramp node or
 the bank, and the bank is taken at code 32 rather than at the code that each corner trims to.
 In .noise the kit's MOS models make less than 4kT/R at zero drain voltage (table above). The Rz
-term uses them as they are, and the reset term uses kT C. Flicker noise below 10 Hz, supply
-noise, the other NOR and the regeneration of the latch, the output buffer and the flip-flop are
-not included.
+term uses them as they are, and the reset term uses kT C. The photocurrent's own shot noise
+(2qI) is not included, because the bench model does not have it. Each half period collects
+C Vt, about 0.5 pC, so that noise alone gives about 400 ppm rms of the period at every input
+current (400 ps at 1 uA), and for a real photodiode the totals are about 1.4 to 1.5 times
+those of the table. Flicker noise below 10 Hz, supply noise, the other NOR and the regeneration
+of the latch, the output buffer and the flip-flop are not included either.
 
 Plots
 -----

@@ -6,10 +6,12 @@ runs from 1.71 to 1.89 V and -40 to 85 C. A search at start-up trims the gain to
 27 C and 1.8 V at every process corner. With that code held, the gain moves by about -0.43% per
 10 mV of supply and -0.029% per kelvin at tt, and by at most 6.2% over the whole range (drift
 bench on the extracted blocks, CI run of commit 13d77be). A search run at the operating condition
-trims to within 2% there. A pin en powers the channel down: with en low the photodiode is held at
-zero bias, the mirror carries no current, both ramps are held discharged with fout high, and the
-channel draws 6 nA at tt with 10 uA of light; the first good fout edge comes about 1 us after en
-rises.
+trims to within 2% there at tt, ss and ff with their own passives. At fs with passives high, hot
+and at high supply, and at sf with passives low, cold and at low supply, the target lies outside
+the trim range and a search there cannot reach it. A pin en powers the channel down: with en
+low the photodiode is held at zero bias, the mirror carries no current, both ramps are held
+discharged with fout high, and the channel draws 6 nA at tt with 10 uA of light; the first good
+fout edge comes about 1 us after en rises.
 
 The input current charges two equal MIM ramp capacitors in turn. Each ramp ends when it
 crosses the input threshold of a cross-coupled NOR2 latch, which flips, resets that ramp and
