@@ -6,9 +6,9 @@ empico_core trim step at 1 uA, every code simulated
 * leaves the latch metastable
 .ic v(q)=0 v(qb)={vdd} v(xcore.ramp1)=0 v(xcore.ramp2)=0 v(xcore.bank1)=0 v(xcore.bank2)=0
 
-* Each code reads the first whole period, from the first rise of q to the second, which agrees
-* with the later ones within 0.02%. A 2 ns maximum step scattered single periods by 0.3%,
-* a quarter of the limit, so the step is 1 ns.
+* Each code reads the first whole period, from the first rise of q to the second, which on the
+* whole circuit agreed with the next three within 0.02%. A 2 ns maximum step scattered single
+* periods by 0.3%, a quarter of the limit, so the step is 1 ns.
 .control
 setplot const
 let reciprocal = vector(64) * 0

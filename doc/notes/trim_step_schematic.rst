@@ -8,8 +8,10 @@ The specification states the trim step on the schematic at typical. Simulated th
 code (signoff/empico_schematic.toml, core fixture at 1 uA, 1 ns maximum step), the core's
 schematic read 1.26% from code 1 to 2 against the limit of 1.2%, and the steps at the lowest
 codes were all near it. Its gain ran from 1.66 MHz/uA at code 0 to 0.91 at code 63, where the
-extracted core reads 1.19 to 0.76. The whole circuit on its schematics, with a 2 ns step, had
-read 1.42% from code 0 to 1, part of it the 0.3% scatter of single periods at that step.
+extracted core reads 1.19 to 0.76. The whole circuit on its schematics read the same: 1.27%
+from code 0 to 1, and above 1.2% up to code 5 (photodiode bench model at 1 uA, trim and en from
+sky130_fd_sc_hd__inv_1, fout on a sky130_fd_sc_hd__dfrtp_1, two whole periods read after two
+skipped, 1 ns maximum step, run by hand with ``signoff sim`` at tt).
 
 CI had not seen it: the locked trim_step row runs in signoff/empico.toml, on the extracted
 core, and simulates only the codes around its three largest predicted steps.
@@ -41,5 +43,6 @@ gave 0.866% and 1.180. Leaving out the 0.23 fF between neighbouring plates, whic
 both units are off, gave 0.908% at code 0 and 1.203 MHz/uA, against 0.929% and 1.188 on the
 extracted core, and 0.764 MHz/uA at code 63 against 0.757 (``signoff sim`` of the trim_step
 bench on the extracted core and of trim_step_codes on the schematic at tt). The steps fall
-smoothly from 0.908% at code 0 to 0.58% at code 62. No trim unit was resized, and the drawn
-core and its extraction are unchanged.
+smoothly from 0.908% at code 0 to 0.58% at code 62. The whole circuit run by hand as above
+read 0.909% from code 0 to 1, and every step within 0.01% of the core bench's. No trim unit was
+resized, and the drawn core and its extraction are unchanged.
