@@ -109,9 +109,9 @@ Characteristics
 Rows of the specification and of the project (own), with the limit and the figure at each
 corner. tt is 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with passives high; ff_hot is ff,
 1.89 V, 85 C with passives low. Mismatch rows use 8 fixed-seed samples at tt. trim_step is
-stated on the schematic, and its figure comes from signoff/empico_schematic.toml, which
-simulates the core's schematic with the wire loads estimated from its extraction
-(ip/empico_core_wires.spice) at all 64 codes. On the extracted core the trim_step bench of
+stated on the schematic, and its figure comes from signoff/empico_schematic.toml in the CI run
+of commit de3187d, which simulates the core's schematic with the wire loads estimated from its
+extraction (ip/empico_core_wires.spice) at all 64 codes. On the extracted core the trim_step bench of
 signoff/empico.toml reads 0.929% at the codes around its largest predicted steps.
 
 .. list-table::

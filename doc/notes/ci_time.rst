@@ -65,3 +65,9 @@ row) and every converter row on the four extracted leaves brought the whole run 
 wall time and 107.0 CPU minutes (commit 13d77be), close to the budget of 110. The kick's own
 configuration reruns kick_ramps on the whole circuit at three corners, and the calibration
 bench at one corner now takes about 4.4 minutes.
+
+signoff/empico_schematic.toml, which runs the trim step over every code on the core's schematic
+at tt (165 s of one core), brought the whole run to 1230 s of wall time and 96.6 CPU minutes
+(commit de3187d). That is less than the 107.0 of the run before it, which lacked this
+configuration, so the CPU minutes of two whole runs of about the same work differ here by a
+tenth or more. The calibration bench at one corner took about 3.4 minutes.

@@ -55,8 +55,9 @@ ip/empico.spice between the blocks. residual_dead_time, mirror_ratio, kick_relea
 buffer_transition come from the configuration of that block alone (signoff/empico_core.toml,
 empico_mirror.toml, empico_kick.toml, empico_buffer.toml), and linearity_passives from
 signoff/empico_passives.toml, in the same CI run. trim_step is stated on the schematic, and its
-figure comes from signoff/empico_schematic.toml in the same run, with the core's schematic
-carrying the estimated wire loads of its drawing and every code simulated. The locked row in
+figure comes from signoff/empico_schematic.toml in the CI run of 2026-12-26 (commit de3187d),
+with the core's schematic carrying the estimated wire loads of its drawing and every code
+simulated. Every other figure of that run equals the table's. The locked row in
 signoff/empico.toml reads 0.929% on the extracted core, at the codes around its largest
 predicted steps. Mismatch rows use 8 fixed-seed samples at tt.
 The limits are the specification's, and those of the rows marked own are the project's.
@@ -154,10 +155,10 @@ MHz/uA and agreement within 0.56% (doc/crossings.rst, on the tree of commit 3214
 power-down).
 
 signoff/pending lists what is open: the core's own residual dead time at four crossings, where
-whole-circuit linearity is met (doc/crossings.rst). The whole CI run took 1197 s of wall time and
-107.0 CPU minutes (user and system) on eight cores, as .ci/run prints them, close to the budget
-of 110 (doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one corner,
-took about 4.4 minutes.
+whole-circuit linearity is met (doc/crossings.rst). The whole CI run of commit de3187d took 1230 s
+of wall time and 96.6 CPU minutes (user and system) on eight cores, as .ci/run prints them, within
+the budget of 110 (doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one
+corner, took about 3.4 minutes.
 
 ## Blocks
 
