@@ -4,17 +4,16 @@
 Each net of the schematic but the supplies gets one capacitor to vss: the sum of every
 capacitor on that net in the extraction, to vss and to other nets alike, at two significant
 figures. Two kinds of coupling stay between their nets. The ramp, Rz midpoint and bank nets
-of both ramps keep theirs to each other, because a ramp node and its bank rise together and
-their coupling carries no charge. The fringe between a bank and the bottom plate of each of its
-trim units stays too, because the plate of a unit that is off floats, and the fringe then adds
-to the unit rather than to the bank. For the same reason the coupling between two plates is
-left out: it loads neither while both units are off, as at code 0, where the largest step lies,
-and leaving it out makes the step of an off unit beside an on one a little large. The
-extraction names most plates by position,
-so every plate gets the mean of the plates, a plate being the far terminal of a MIM on bank1
-or bank2. The loads go in their own file, because LVS compares the schematic with the layout
-and an ideal capacitor there matches nothing; the schematic simulation takes the core with
-the file spliced in.
+keep theirs to each other, because a ramp node, its Rz midpoint and its bank rise together and
+the coupling among them carries little charge. The fringe between a bank and the bottom plate
+of each of its trim units stays too, because the plate of a unit that is off floats, and the
+fringe then adds to the unit rather than to the bank. For the same reason the coupling between
+two plates is left out: it loads neither while both units are off, as at code 0, where the
+largest step lies, and leaving it out makes the step of an off unit beside an on one a little
+large. The extraction names most plates by position, so every plate gets the mean of the
+plates, a plate being the far terminal of a MIM on bank1 or bank2. The loads go in their own
+file, because LVS compares the schematic with the layout and an ideal capacitor there matches
+nothing, and the schematic simulation takes the core with the file spliced in.
 """
 import argparse
 import math
