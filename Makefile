@@ -15,15 +15,17 @@ all: build
 
 # the core's schematic is simulated with the wire loads of its drawing spliced in, and the build
 # fails when the committed loads no longer match the drawn core
+EXTRACT_CORE := $(SIGNOFF) extract signoff/empico_core.toml empico_core > build/extract.log
+WIRE_LOADS := $(PYTHON) scripts/core_wire_loads.py --extracted build/extracted/empico_core.spice
+
 build: layout model
 	$(PYTHON) scripts/trim_array.py --check --netlist ip/empico_core.spice
-	$(SIGNOFF) extract signoff/empico_core.toml empico_core > build/extract.log
-	$(PYTHON) scripts/core_wire_loads.py --check --extracted build/extracted/empico_core.spice \
-	  --merge build/schematic/empico_core.spice
+	$(EXTRACT_CORE)
+	$(WIRE_LOADS) --check --merge build/schematic/empico_core.spice
 
 wire_loads: layout
-	$(SIGNOFF) extract signoff/empico_core.toml empico_core > build/extract.log
-	$(PYTHON) scripts/core_wire_loads.py --extracted build/extracted/empico_core.spice
+	$(EXTRACT_CORE)
+	$(WIRE_LOADS)
 
 model: build/model/empico.osdi
 

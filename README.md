@@ -173,11 +173,9 @@ corner, took about 3.4 minutes.
 | empico (model) | model/empico.va | vdd vss ipd trim0..trim5 fout | Verilog-A phase integrator for the calibration records, compiled by OpenVAF; it models the running channel and has no en |
 
 The trim arrays inside empico_core are typed out by scripts/trim_array.py, and `make build`
-fails when the netlist and the script disagree. ip/empico_core_wires.spice holds the estimated
-wire loads of the drawn core, written by scripts/core_wire_loads.py from its extraction. LVS
-compares ip/empico_core.spice without them, and the core's schematic is simulated with them
-spliced in (build/schematic/empico_core.spice, signoff/empico_schematic.toml). `make build`
-fails when they no longer match the drawing, and `make wire_loads` writes them again.
+fails when the netlist and the script disagree. The core's estimated wire loads,
+ip/empico_core_wires.spice, come from its extraction (scripts/core_wire_loads.py) and are
+spliced in only for the schematic's simulation, so LVS compares the bare netlist.
 
 ## Power-down
 
