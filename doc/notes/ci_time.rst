@@ -70,4 +70,6 @@ signoff/empico_schematic.toml, which runs the trim step over every code on the c
 at tt (165 s of one core), brought the whole run to 1230 s of wall time and 96.6 CPU minutes
 (commit de3187d). That is less than the 107.0 of the run before it, which lacked this
 configuration, so the CPU minutes of two whole runs of about the same work differ here by a
-tenth or more. The calibration bench at one corner took about 3.4 minutes.
+tenth or more. The calibration bench at one corner took about 3.4 minutes. A second run, of
+commit 51df05b, which changes only documents and the Makefile's wording, took 1326 s and 108.0
+CPU minutes, close to the budget of 110.

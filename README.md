@@ -156,8 +156,8 @@ power-down).
 
 signoff/pending lists what is open: the core's own residual dead time at four crossings, where
 whole-circuit linearity is met (doc/crossings.rst). The whole CI run of commit de3187d took 1230 s
-of wall time and 96.6 CPU minutes (user and system) on eight cores, as .ci/run prints them, within
-the budget of 110 (doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one
+of wall time and 96.6 CPU minutes (user and system) on eight cores, as .ci/run prints them, and
+that of 51df05b 1326 s and 108.0 minutes, within the budget of 110 (doc/notes/ci_time.rst). Its longest bench run, the calibration bench at one
 corner, took about 3.4 minutes.
 
 ## Blocks
